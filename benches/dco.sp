@@ -7,8 +7,8 @@ dco whole oscillator with the modulation mapper acting on ckv
 *   0-35 ns     channel 32, modulation 0       carrier and supply current
 *   35-58 ns    channel 63, modulation 0       centre at the lowest channel
 *   58-78 ns    channel 63, modulation 511     top of the modulation range
-*   78-98 ns    channel 63, modulation -512    bottom of the modulation range
-*   98-126 ns   channel 0, modulation 511      highest frequency of the part
+*   78-108 ns   channel 63, modulation -512    lowest frequency of the part
+*   108-136 ns  channel 0, modulation 511      highest frequency of the part
 * The channel bank's plates settle through their bias resistors, so a channel
 * change is given 15 ns before its phase is measured.
 
@@ -26,9 +26,9 @@ vrst  rst_drive 0 pwl(0 0 1n 0 1.05n {vdd})
 rrst  rst_drive rst_n 1k
 
 * Channel 32, 63, 0
-vch5  ch5_drive 0 pwl(0 {vdd} 98n {vdd} 98.05n 0)
+vch5  ch5_drive 0 pwl(0 {vdd} 108n {vdd} 108.05n 0)
 rch5  ch5_drive ch5 1k
-vch0  ch0_drive 0 pwl(0 0 35n 0 35.05n {vdd} 98n {vdd} 98.05n 0)
+vch0  ch0_drive 0 pwl(0 0 35n 0 35.05n {vdd} 108n {vdd} 108.05n 0)
 rch0  ch0_drive ch0 1k
 rch1  ch0_drive ch1 1k
 rch2  ch0_drive ch2 1k
@@ -36,9 +36,9 @@ rch3  ch0_drive ch3 1k
 rch4  ch0_drive ch4 1k
 
 * Modulation 0, 511, -512, 511
-vmod9 mod9_drive 0 pwl(0 0 78n 0 78.05n {vdd} 98n {vdd} 98.05n 0)
+vmod9 mod9_drive 0 pwl(0 0 78n 0 78.05n {vdd} 108n {vdd} 108.05n 0)
 rmod9 mod9_drive mod9 1k
-vmod0 mod0_drive 0 pwl(0 0 58n 0 58.05n {vdd} 78n {vdd} 78.05n 0 98n 0 98.05n {vdd})
+vmod0 mod0_drive 0 pwl(0 0 58n 0 58.05n {vdd} 78n {vdd} 78.05n 0 108n 0 108.05n {vdd})
 rmod0 mod0_drive mod0 1k
 rmod1 mod0_drive mod1 1k
 rmod2 mod0_drive mod2 1k
@@ -58,7 +58,7 @@ xdut vdd 0 ibias en rst_n ch0 ch1 ch2 ch3 ch4 ch5
 + bufp bufn ckv tankp tankn dco_mapped scale=1363 level={vdd}
 cckv ckv 0 20f
 
-.tran 4p 126n 0 4p
+.tran 4p 136n 0 4p
 
 .control
 set num_threads=1

@@ -4,17 +4,17 @@ modulation span, all units off to all on, at every channel code
 * ============================================================================
 * Gear, 4 ps ceiling. Three oscillator transients: channel 63 with both
 * modulation banks off and on, and channel 0 with them off. The transients
-* hold the fine array's large-signal capacitance at the tank's own swing. A
-* second channel bank, alone at the tank's common mode, gives its capacitance
-* at each code. With 1/f^2 linear in C, the channel-63 and channel-0 runs fix
-* the line, the on run gives the banks' capacitance, and the span of every
-* channel code follows.
+* hold the fine array's large-signal capacitance at the tank's own swing. The
+* bench runs benches/channel_cap.sp beside this deck for the lone channel
+* bank's capacitance at each code. With 1/f^2 linear in C, the channel-63 and
+* channel-0 runs fix the line, the on run gives the banks' capacitance, and
+* the span of every channel code follows.
 
 .include $ROOT/circuits/dco.spice
 .include $ROOT/benches/code_lines.spice
 .option method=gear reltol=1e-4
 
-.param chcode=63 ctcode=0 ftcode=0 cm=0.55
+.param chcode=63 ctcode=0 ftcode=0
 
 * Supply, bias and enable
 vdd   vdd 0 {vdd}
@@ -26,28 +26,11 @@ ikick tankp tankn pulse(0 5m 1n 10p 10p 12p 1)
 xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_coded
 + chcode={chcode} ctcode={ctcode} ftcode={ftcode} level={vdd}
 
-* Channel bank alone, for its capacitance
-vprobep probep 0 dc {cm} ac 0.5
-vproben proben 0 dc {cm} ac 0.5 180
-xprobe  probep proben pc0 pc1 pc2 pc3 pc4 pc5 vdd 0 channel_bank
-vpc0 pcd0 0 0
-vpc1 pcd1 0 0
-vpc2 pcd2 0 0
-vpc3 pcd3 0 0
-vpc4 pcd4 0 0
-vpc5 pcd5 0 0
-rpc0 pcd0 pc0 1k
-rpc1 pcd1 pc1 1k
-rpc2 pcd2 pc2 1k
-rpc3 pcd3 pc3 1k
-rpc4 pcd4 pc4 1k
-rpc5 pcd5 pc5 1k
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(vdd) i(vprobep)
+save v(tankp) v(tankn)
 
 alterparam chcode = 63
 reset
@@ -69,27 +52,5 @@ reset
 tran 4p 25n 0 4p
 let vd = v(tankp) - v(tankn)
 wrdata span_top.dat vd
-let supply = v(vdd)[0]
-set supply = "$&supply"
-
-* Bank capacitance, code by code, from the probe's quadrature current
-echo "code cap_ff" > span_cap.txt
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let level = $supply*(floor($code/1) - 2*floor($code/2))
-  alter vpc0 dc = $&level
-  let level = $supply*(floor($code/2) - 2*floor($code/4))
-  alter vpc1 dc = $&level
-  let level = $supply*(floor($code/4) - 2*floor($code/8))
-  alter vpc2 dc = $&level
-  let level = $supply*(floor($code/8) - 2*floor($code/16))
-  alter vpc3 dc = $&level
-  let level = $supply*(floor($code/16) - 2*floor($code/32))
-  alter vpc4 dc = $&level
-  let level = $supply*(floor($code/32) - 2*floor($code/64))
-  alter vpc5 dc = $&level
-  ac lin 1 2.4G 2.4G
-  let cap_ff = 1e15*abs(imag(i(vprobep)))/(2*pi*2.4e9)
-  echo "$code $&cap_ff" >> span_cap.txt
-end
 .endc
 .end

@@ -9,21 +9,26 @@ import pytest
 import post
 
 NS = 1e-9
-PHASES = [(0, 35, 2.400e9), (35, 58, 2.210e9), (58, 78, 2.235e9), (78, 98, 2.186e9), (98, 126, 2.600e9)]
+PHASES = [(0, 35, 2.400e9), (35, 58, 2.210e9), (58, 78, 2.235e9), (78, 108, 2.186e9), (108, 136, 2.600e9)]
 
 
-def phase_of(time, ratio=8):
+def phase_of(time, ratios=(8, 8, 8, 8, 8)):
     """Tank and clock phase, continuous across the code changes."""
     frequency = np.zeros_like(time)
-    for start, stop, value in PHASES:
-        frequency[(time >= start * NS) & (time < stop * NS)] = value
-    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
-    return phase, phase / ratio
+    division = np.ones_like(time)
+    for (start, stop, value), ratio in zip(PHASES, ratios):
+        inside = (time >= start * NS) & (time < stop * NS)
+        frequency[inside] = value
+        division[inside] = ratio
+    steps = frequency[1:] * np.diff(time)
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(steps)])
+    clock = 2 * math.pi * np.concatenate([[0.0], np.cumsum(steps / division[1:])])
+    return phase, clock
 
 
-def write_dco(path, ratio=8, current=5e-3):
-    time = np.arange(0.0, 126 * NS, 2e-12)
-    tank_phase, clock_phase = phase_of(time, ratio)
+def write_dco(path, ratios=(8, 8, 8, 8, 8), current=5e-3):
+    time = np.arange(0.0, 136 * NS, 2e-12)
+    tank_phase, clock_phase = phase_of(time, ratios)
     tank = 0.8 * np.sin(tank_phase)
     clock = np.where(np.sin(clock_phase) >= 0, 1.8, 0.0)
     supply = current + 1e-3 * np.sin(clock_phase)
@@ -50,18 +55,32 @@ def test_dco_reach_has_the_right_signs(dco_figures):
     assert dco_figures["reach_down_mhz"] == pytest.approx(24.0, abs=0.05)
 
 
-def test_dco_division_ratio(dco_figures):
-    assert dco_figures["div_ratio"] == pytest.approx(8.0, rel=1e-3)
+def test_dco_carriers_at_both_ends(dco_figures):
+    assert dco_figures["f_lowest_ghz"] == pytest.approx(2.186, rel=1e-5)
+    assert dco_figures["f_highest_ghz"] == pytest.approx(2.600, rel=1e-5)
 
 
-def test_dco_division_ratio_of_four_is_caught(tmp_path):
-    write_dco(tmp_path / "dco.dat", ratio=4)
-    assert post.dco(str(tmp_path), 1.8)["div_ratio"] == pytest.approx(4.0, rel=1e-3)
+def test_dco_division_ratio_at_both_ends(dco_figures):
+    assert dco_figures["div_ratio"] == pytest.approx([8.0, 8.0], rel=1e-3)
+
+
+@pytest.mark.parametrize("ratios, expected", [((8, 8, 8, 4, 8), [4.0, 8.0]), ((8, 8, 8, 8, 4), [8.0, 4.0])])
+def test_dco_division_ratio_of_four_is_caught_at_either_end(tmp_path, ratios, expected):
+    write_dco(tmp_path / "dco.dat", ratios=ratios)
+    assert post.dco(str(tmp_path), 1.8)["div_ratio"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_dco_prints_both_ratios(tmp_path, capsys):
+    write_dco(tmp_path / "dco.dat", ratios=(8, 8, 8, 4, 8))
+    assert post.main(["dco", str(tmp_path), "--vdd", "1.8"]) == 0
+    printed = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+               if line.startswith("div_ratio")]
+    assert printed == pytest.approx([4.0, 8.0], rel=1e-3)
 
 
 def test_dead_clock_gives_no_figure(tmp_path, capsys):
     path = tmp_path / "dco.dat"
-    time = np.arange(0.0, 126 * NS, 5e-12)
+    time = np.arange(0.0, 136 * NS, 5e-12)
     with open(path, "w") as handle:
         handle.write(" time vd vckv idd\n")
         for sample in time:
@@ -154,7 +173,7 @@ def test_channel_with_swapped_anchors_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def write_span(folder, bank, banks, fixed=1.80e-12):
-    with open(folder / "span_cap.txt", "w") as handle:
+    with open(folder / "channel_cap.txt", "w") as handle:
         handle.write("code cap_ff\n")
         for code, value in enumerate(bank):
             handle.write(f"{code} {value * 1e15:.9g}\n")

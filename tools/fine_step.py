@@ -5,26 +5,26 @@
 """Fine step by oscillator transient at four fine codes, at each band edge.
 
 A transient at a first guess of each channel steps the fine code through 0,
-21, 43 and 64 with the coarse bank at mid-scale. A lone channel bank gives
-its capacitance at every code, and since 1/f^2 is linear in C, the two
-mid-scale carriers fix the line that names the channel nearest each target.
+21, 43 and 64 with the coarse bank at mid-scale. A lone channel bank
+(benches/channel_cap.sp) gives its capacitance at every code, and since
+1/f^2 is linear in C, the two mid-scale carriers fix the line that names the
+channel nearest each target.
 A channel that differs from the guess is simulated once more. The step is
 the least-squares slope of frequency against fine code.
 """
 
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
+import deck
 import freq
 import linearity
 import post
 from freq import MeasurementError
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 NS = 1e-9
 TARGETS = (2.30e9, 2.50e9)
 FINE_CODES = (0, 21, 43, 64)
@@ -36,10 +36,8 @@ COARSE_MID = 8
 def header(vdd):
     return "\n".join([
         "fine step run",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'circuits' / 'dco.spice'}",
-        f".include {ROOT / 'benches' / 'code_lines.spice'}",
+        ".include $ROOT/circuits/dco.spice",
+        ".include $ROOT/benches/code_lines.spice",
         ".option method=gear reltol=1e-4",
         f"vdd   vdd 0 {vdd}",
         "ibias ibias 0 100u",
@@ -49,44 +47,10 @@ def header(vdd):
     ])
 
 
-def run(deck_text, name, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    if done.returncode != 0 or "Error" in text or "error:" in text:
-        raise MeasurementError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-
-
-def bank_capacitance(folder, vdd):
+def bank_capacitance(folder):
     """Differential capacitance of a lone channel bank at each code, in fF."""
-    levels = []
-    for code in range(64):
-        for bit in range(6):
-            level = vdd if (code >> bit) & 1 else 0.0
-            levels.append(f"  alter vpc{bit} dc = {level}")
-        levels += [
-            "  ac lin 1 2.4G 2.4G",
-            "  let cap_ff = 1e15*abs(imag(i(vprobep)))/(2*pi*2.4e9)",
-            f"  echo \"{code} $&cap_ff\" >> locate_cap.txt",
-        ]
-    sources = "\n".join(f"vpc{bit} pcd{bit} 0 0\nrpc{bit} pcd{bit} pc{bit} 1k" for bit in range(6))
-    deck = "\n".join([
-        "lone channel bank",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f"vdd vdd 0 {vdd}",
-        "vprobep probep 0 dc 0.55 ac 0.5",
-        "vproben proben 0 dc 0.55 ac 0.5 180",
-        "xprobe probep proben pc0 pc1 pc2 pc3 pc4 pc5 vdd 0 channel_bank",
-        sources,
-        ".control",
-        "set num_threads=1",
-        "echo \"code cap_ff\" > locate_cap.txt",
-    ] + levels + [".endc", ".end", ""])
-    run(deck, "locate", folder)
-    codes, capacitance = linearity.read_codes(str(folder / "locate_cap.txt"))
+    deck.run_file("benches/channel_cap.sp", folder)
+    codes, capacitance = linearity.read_codes(str(folder / "channel_cap.txt"))
     if len(codes) != 64:
         raise MeasurementError(f"{len(codes)} channel codes, 64 expected")
     return capacitance
@@ -95,7 +59,7 @@ def bank_capacitance(folder, vdd):
 def transient(folder, vdd, channel):
     name = f"step_{channel}"
     stops = PHASE_ENDS_NS
-    deck = header(vdd) + f"""
+    text = header(vdd) + f"""
 xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_stepped
 + chcode={channel} ctcode={COARSE_MID} fine1={FINE_CODES[0]} fine2={FINE_CODES[1]}
 + fine3={FINE_CODES[2]} fine4={FINE_CODES[3]} time2={stops[0]}n time3={stops[1]}n
@@ -112,7 +76,7 @@ wrdata {name}.dat vd
 .endc
 .end
 """
-    run(deck, name, folder)
+    deck.run(text, name, folder)
     time, tank = post.load(str(folder / f"{name}.dat"), "vd")
     return np.array([freq.frequency(time, tank, (stop - 6) * NS, stop * NS) for stop in stops])
 
@@ -138,7 +102,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        capacitance = bank_capacitance(folder, vdd)
+        capacitance = bank_capacitance(folder)
         runs = {channel: transient(folder, vdd, channel) for channel in GUESSES}
         chosen = nearest_channels(capacitance, {channel: middle(runs[channel]) for channel in GUESSES})
         for channel in chosen:

@@ -2,7 +2,10 @@
 # ============================================================================
 # post.py : bench figures from the waveforms that each deck writes
 # ============================================================================
-"""Print a bench's figures from the wrdata files that its deck wrote."""
+"""Print a bench's figures from the wrdata files that its decks wrote.
+
+With --run, the decks are run first, in $SIGNOFF_DIR, as a command bench.
+"""
 
 import argparse
 import math
@@ -11,6 +14,7 @@ import sys
 
 import numpy as np
 
+import deck
 import freq
 import linearity
 from freq import MeasurementError
@@ -40,19 +44,28 @@ def mean_over_periods(time, value, clock, level, start, stop):
 # ----------------------------------------------------------------------------
 
 def dco(folder, vdd):
-    """Carrier and current at mid-scale, reach at channel 63, ratio at the top."""
+    """Carrier and current at mid-scale, reach at channel 63, ratio at both ends.
+
+    The division ratio is printed twice, at the lowest and the highest
+    frequency of the part, and each value is judged.
+    """
     time, tank, clock, supply = load(os.path.join(folder, "dco.dat"), "vd", "vckv", "idd")
 
     def carrier(start, stop):
         return freq.frequency(time, tank, start * NS, stop * NS)
 
-    centre, top, bottom = carrier(50, 58), carrier(71, 78), carrier(91, 98)
+    def ratio(start, stop):
+        return carrier(start, stop) / freq.frequency(time, clock - vdd / 2, start * NS, stop * NS)
+
+    centre, top, bottom = carrier(50, 58), carrier(71, 78), carrier(92, 108)
     return {
         "idd_ma": 1e3 * mean_over_periods(time, supply, clock, vdd / 2, 25 * NS, 35 * NS),
         "f_ghz": carrier(25, 35) / 1e9,
         "reach_up_mhz": (top - centre) / 1e6,
         "reach_down_mhz": (centre - bottom) / 1e6,
-        "div_ratio": carrier(113, 126) / freq.frequency(time, clock - vdd / 2, 113 * NS, 126 * NS),
+        "f_lowest_ghz": bottom / 1e9,
+        "f_highest_ghz": carrier(123, 136) / 1e9,
+        "div_ratio": [ratio(92, 108), ratio(123, 136)],
     }
 
 
@@ -94,7 +107,7 @@ def span(folder, vdd):
         time, tank = load(os.path.join(folder, f"span_{state}.dat"), "vd")
         carriers[state] = freq.frequency(time, tank, 15 * NS, 25 * NS)
 
-    codes, capacitance = linearity.read_codes(os.path.join(folder, "span_cap.txt"))
+    codes, capacitance = linearity.read_codes(os.path.join(folder, "channel_cap.txt"))
     if len(codes) != 64:
         raise MeasurementError(f"{len(codes)} channel codes, 64 expected")
     off = carrier_line(codes, capacitance, {63: carriers["off"], 0: carriers["top"]})
@@ -135,6 +148,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", default=".")
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--run", nargs="+", default=[], metavar="DECK",
+                        help="decks to run in the folder before reading it")
     arguments = parser.parse_args(argv)
 
     path = arguments.folder
@@ -148,17 +163,21 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
+        for name in arguments.run:
+            deck.run_file(name, path)
         figures = BENCHES[arguments.bench](path, vdd)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
+    lines = []
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            if not math.isfinite(value):
+                print(f"error: {name} is not finite", file=sys.stderr)
+                return 1
+            lines.append(f"{name} = {value:.9g}")
+    print("\n".join(lines))
     return 0
 
 
