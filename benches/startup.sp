@@ -2,8 +2,10 @@ startup time from enable to 90% of the final swing
 * ============================================================================
 * startup.sp : differential swing growth after en, transistors
 * ============================================================================
-* Gear, 10 ps ceiling, 300 ns. Codes at mid-scale (channel 32, coarse 8,
-* fine 32). en rises at 10 ns through 1 kohm with a 50 ps edge.
+* Gear, 10 ps ceiling, 150 ns. Codes at mid-scale (channel 32, coarse 8,
+* fine 32). en rises at 10 ns through 1 kohm with a 50 ps edge. The final
+* swing is the mean of the last 50 ns and must lie within 1% of the 50 ns
+* before it, so a start that has not settled by 50 ns gives no figure.
 *
 * A symmetric circuit with silent devices never starts, so a seeded Gaussian
 * current at the tank's thermal-noise level stands in for its noise over the
@@ -22,7 +24,7 @@ ren    en_drive en 1k
 xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_coded
 + chcode=32 ctcode=8 ftcode=32 level={vdd}
 
-.tran 10p 300n 0 10p
+.tran 10p 150n 0 10p
 
 .control
 set num_threads=1
