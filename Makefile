@@ -48,10 +48,16 @@ test: $(BUILD)/rtl/mod_mapper_tb.vvp
 	vvp -n $< | tee $(BUILD)/rtl/mod_mapper_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/mod_mapper_tb.log
 
+# The configurations run side by side, each into its own log, because the
+# drawn array's run is short beside the oscillator's.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p $(BUILD)/log; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/log/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/log/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff

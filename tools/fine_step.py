@@ -28,7 +28,7 @@ from freq import MeasurementError
 NS = 1e-9
 TARGETS = (2.30e9, 2.50e9)
 FINE_CODES = (0, 21, 43, 64)
-PHASE_ENDS_NS = (20, 30, 40, 50)
+PHASE_ENDS_NS = (20, 28, 36, 44)
 GUESSES = (44, 9)
 COARSE_MID = 8
 
