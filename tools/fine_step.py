@@ -4,13 +4,12 @@
 # ============================================================================
 """Fine step by oscillator transient at four fine codes, at each band edge.
 
-A transient at a first guess of each channel steps the fine code through 0,
-21, 43 and 64 with the coarse bank at mid-scale. A lone channel bank
-(benches/channel_cap.sp) gives its capacitance at every code, and since
-1/f^2 is linear in C, the two mid-scale carriers fix the line that names the
-channel nearest each target.
-A channel that differs from the guess is simulated once more. The step is
-the least-squares slope of frequency against fine code.
+Two short transients near the band edges, with both banks at mid-scale, and
+a lone channel bank (benches/channel_cap.sp) locate the channel nearest each
+target, because 1/f^2 is linear in C. A transient at each of those channels
+then steps the fine code through 0, 21, 43 and 64 with the coarse bank at
+mid-scale. The step is the least-squares slope of frequency against fine
+code.
 """
 
 import os
@@ -29,8 +28,10 @@ NS = 1e-9
 TARGETS = (2.30e9, 2.50e9)
 FINE_CODES = (0, 21, 43, 64)
 PHASE_ENDS_NS = (20, 28, 36, 44)
-GUESSES = (44, 9)
+ANCHORS = (44, 9)
+ANCHOR_NS = 20
 COARSE_MID = 8
+FINE_MID = 32
 
 
 def header(vdd):
@@ -56,15 +57,10 @@ def bank_capacitance(folder):
     return capacitance
 
 
-def transient(folder, vdd, channel):
-    name = f"step_{channel}"
-    stops = PHASE_ENDS_NS
+def simulate(folder, vdd, name, instance, stop_ns):
     text = header(vdd) + f"""
-xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_stepped
-+ chcode={channel} ctcode={COARSE_MID} fine1={FINE_CODES[0]} fine2={FINE_CODES[1]}
-+ fine3={FINE_CODES[2]} fine4={FINE_CODES[3]} time2={stops[0]}n time3={stops[1]}n
-+ time4={stops[2]}n level={vdd}
-.tran 4p {stops[3]}n 0 4p
+{instance}
+.tran 4p {stop_ns}n 0 4p
 .control
 set num_threads=1
 save v(tankp) v(tankn)
@@ -77,7 +73,25 @@ wrdata {name}.dat vd
 .end
 """
     deck.run(text, name, folder)
-    time, tank = post.load(str(folder / f"{name}.dat"), "vd")
+    return post.load(str(folder / f"{name}.dat"), "vd")
+
+
+def anchor(folder, vdd, channel):
+    """Carrier with both banks at mid-scale."""
+    instance = (f"xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_coded\n"
+                f"+ chcode={channel} ctcode={COARSE_MID} ftcode={FINE_MID} level={vdd}")
+    time, tank = simulate(folder, vdd, f"anchor_{channel}", instance, ANCHOR_NS)
+    return freq.frequency(time, tank, (ANCHOR_NS - 6) * NS, ANCHOR_NS * NS)
+
+
+def transient(folder, vdd, channel):
+    """Carrier at each of the four fine codes."""
+    stops = PHASE_ENDS_NS
+    instance = (f"xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_stepped\n"
+                f"+ chcode={channel} ctcode={COARSE_MID} fine1={FINE_CODES[0]} fine2={FINE_CODES[1]}\n"
+                f"+ fine3={FINE_CODES[2]} fine4={FINE_CODES[3]} time2={stops[0]}n time3={stops[1]}n\n"
+                f"+ time4={stops[2]}n level={vdd}")
+    time, tank = simulate(folder, vdd, f"step_{channel}", instance, stops[3])
     return np.array([freq.frequency(time, tank, (stop - 6) * NS, stop * NS) for stop in stops])
 
 
@@ -85,10 +99,6 @@ def slope(frequencies):
     """Frequency step per fine code, positive when codes lower the frequency."""
     fit = np.polyfit(np.array(FINE_CODES, dtype=float), frequencies, 1)
     return -fit[0]
-
-
-def middle(measured):
-    return float(np.interp(32, FINE_CODES, measured))
 
 
 def nearest_channels(capacitance, anchors):
@@ -103,11 +113,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         capacitance = bank_capacitance(folder)
-        runs = {channel: transient(folder, vdd, channel) for channel in GUESSES}
-        chosen = nearest_channels(capacitance, {channel: middle(runs[channel]) for channel in GUESSES})
-        for channel in chosen:
-            if channel not in runs:
-                runs[channel] = transient(folder, vdd, channel)
+        anchors = {channel: anchor(folder, vdd, channel) for channel in ANCHORS}
+        chosen = nearest_channels(capacitance, anchors)
+        runs = {channel: transient(folder, vdd, channel) for channel in chosen}
         steps = []
         for channel in chosen:
             if np.any(np.diff(runs[channel]) >= 0):
