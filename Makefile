@@ -6,9 +6,9 @@ PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lines noise test signoff check clean
+.PHONY: all rtl lines noise layout test signoff check clean
 
-all: rtl lines noise
+all: rtl lines noise layout
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -38,6 +38,25 @@ noise: $(BUILD)/bench/startup_noise.spice
 $(BUILD)/bench/startup_noise.spice: tools/gen_noise.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/fine_array.gds
+
+# Magic exits with status 0 after an error in its script, so the GDS is removed
+# first and must exist afterwards.
+$(BUILD)/gds/fine_array.gds: layout/fine_array.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/fine_array.log 2>&1
+	test -s $@
+
+doc/fine_array_layout.png: doc/fine_array_layout.py $(BUILD)/gds/fine_array.gds
+	$(PYTHON_EXE) $< $(BUILD)/gds/fine_array.gds $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -10,6 +10,10 @@
 * and the dummies never switch. Their gates stay on tankp and tankn, so the
 * edge units see the same neighbours as the inner ones and the dummies add
 * only a fixed off-state load.
+*
+* The unit is defined in fine_unit.spice, which is read with this file. The
+* drawn array (layout/fine_array.tcl) is simulated from its extraction, which
+* gives the wire loads.
 
 .subckt fine_array tankp tankn ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12
 + ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29
