@@ -165,3 +165,55 @@ part's rule below and listed in ``signoff/pending``.
        frequency.
      - ``reach_up`` and ``reach_down`` rows (dco bench, at least 20 MHz each
        way at channel 63, every corner), mapper testbench
+
+3. Findings on the first circuit
+================================
+
+The first whole circuit was reviewed by reading its netlists and benches and
+by short runs of its own benches at other operating points. Each finding is
+kept as a row or a recorded make target that fails on that circuit and passes
+after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ff_hot, channel 0 with both modulation banks off, an off channel
+       unit's bottom plate peaks at about 2.39 V and an off coarse unit's at
+       about 2.30 V while the switch gate is at 0 V, above the 1.95 V that the
+       PDK allows across a 1.8 V device.
+     - serious
+     - PLACEHOLDER_V1
+     - ``device_voltage`` row (voltages bench, every corner)
+   * - V2
+     - The divider chain was qualified at a 0.8 V input common mode. At the
+       tank's 0.55 V and ss_cold it stops counting at 2.50 GHz with 0.45 V a
+       side, while the whole circuit swings about 0.40 V a side at the
+       lowest carrier.
+     - serious
+     - PLACEHOLDER_V2
+     - ``divider_ratio`` row (2.10 and 2.75 GHz, 12 mismatch samples, every
+       corner), ``function`` row at both ends of the part
+   * - V3
+     - CI took 38 minutes and about 250 CPU minutes of simulation. Each
+       64-code AC sweep of the lone channel bank sat in the whole-DCO deck
+       and re-solved its operating point at every code.
+     - minor
+     - The lone bank runs in a deck of its own (benches/channel_cap.sp)
+       beside the channel, span and fine step transients, the start-up
+       record is 150 ns, and the configurations run side by side.
+     - CPU minutes per bench in the README, from the CI run
+   * - V4
+     - fine_dnl drives the array at one swing, 0.53 V a side, while the
+       tank's swing ranges from about 0.40 to 0.55 V a side over channels
+       and corners.
+     - minor
+     - The DNL is run at the least and the largest swing once, as a make
+       target whose results are recorded.
+     - ``make dnl-swing``, PLACEHOLDER_V4
