@@ -1,17 +1,19 @@
-divider chain from the tank to DCO/8
+divider chain from the tank to DCO/8 at the tank's own operating point
 * ============================================================================
-* divider.sp : divider chain at one tank frequency
+* divider.sp : divider chain at the tank's common mode and least swing
 * ============================================================================
 
 .option method=gear reltol=1e-4
 
-.param fin=2.70e9 amp=0.4 vcm=0.8
+* At the lowest carrier (channel 63, every modulation unit on) the tank sits
+* at 0.54 to 0.58 V over the corners and swings 0.397 V a side at ss_cold, its
+* least. The chain is driven at the lower common mode and at 70% of that swing.
+.param fin=2.75e9 amp=0.278 vcm=0.54
 .param ten=0.5n tbias=2n
-.param periods=8 skip=3
+.param tsettle=15n periods=6
 .csparam fin={fin}
-.csparam tstart={ten}
+.csparam tsettle={tsettle}
 .csparam periods={periods}
-.csparam skip={skip}
 
 * ----------------------------------------------------------------------------
 * Supply, enable and bias
@@ -31,33 +33,39 @@ Xref bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4
 * ----------------------------------------------------------------------------
 * Tank drive
 * ----------------------------------------------------------------------------
+* 100 ohm a side, about the loaded tank's own impedance at resonance.
 Vtankp drivep 0 SIN({vcm} {amp} {fin})
 Vtankn driven 0 SIN({vcm} {-amp} {fin})
 Rtankp drivep tankp 100
 Rtankn driven tankn 100
 
 * ----------------------------------------------------------------------------
-* Chain
+* Chain, with the wiring loads of the whole circuit
 * ----------------------------------------------------------------------------
 Xbuffer tankp tankn bufp bufn bias_n vdd vss cml_buffer
-Xdiv2   bufp bufn div2 bias_n en vdd vss cml_div2
-Xdiv4   div2 ckv en vdd vss tspc_div4
-Cckv    ckv vss 20f
+Xdiv2   bufp bufn div2 vlogic bias_n en vdd vss cml_div2
+Xdiv4   div2 ckv en vlogic vss tspc_div4
+Cckv    ckv  vss 20f
+Cbias   bias_n vss 10f
+Cdiv2   div2 vss 3f
 
 .control
 set num_threads=1
 save v(ckv) v(bufp) v(bufn) i(Vdd)
-let tstop = tstart + 2n + (skip + periods + 2) * 8 / fin
+* ckv edges are counted from tsettle, after the bias, the start control and
+* the logic supply have settled at every corner.
+let tstop = tsettle + (periods + 2) * 8 / fin
 tran 1p $&tstop 0 5p
 
 let vmid = 0.5 * @Vdd[dc]
-let rise_first = skip + 1
-let rise_last = skip + 1 + periods
+let rise_last = 1 + periods
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(ckv)=$&vmid rise=$&rise_first > /dev/null
-meas tran t_last when v(ckv)=$&vmid rise=$&rise_last > /dev/null
+meas tran t_first when v(ckv)=$&vmid rise=1 td=$&tsettle > /dev/null
+meas tran t_last when v(ckv)=$&vmid rise=$&rise_last td=$&tsettle > /dev/null
 
+* The figures are printed only when both measures found their edges, so a
+* chain that stops counting leaves div_ratio missing and the row fails.
 if t_first > 0
   if t_last > t_first
     let ratio = fin * (t_last - t_first) / periods

@@ -2,7 +2,7 @@
 * cml_div2.spice : CML divide-by-2 with CML-to-CMOS converter
 * ============================================================================
 
-.subckt cml_div2 bufp bufn div2 bias_n en vdd vss
+.subckt cml_div2 bufp bufn div2 vlogic bias_n en vdd vss
 
 * ----------------------------------------------------------------------------
 * Latch loop
@@ -36,6 +36,7 @@ Xnand_na reset en    stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ doubled for the series stack
 Xnand_nb stack ready vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ doubled for the series stack
+Xreset_cap reset vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2       $ 9 fF, keeps the en edge's kick on reset inside the supply
 
 * forced state q1 = 1, q2 = 0, converter output low
 Xforce_q1 q1n reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
@@ -44,6 +45,7 @@ Xforce_q2 q2p reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                            $ about 90 uA, a 90 mV offset while the tails are off
 Xforce_slice slice reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                            $ the converter is off in reset
+Xslice_cap slice vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2       $ 9 fF, holds slice near vss while the converter tail starts
 
 * ----------------------------------------------------------------------------
 * Converter
@@ -68,15 +70,27 @@ Xmirror_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 Xmirror_o slice  mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                          $ matches Xmirror_d
 
-* output inverters
+* output inverters, on the logic supply
 Xinv1_n sharp slice vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                            $ minimum logic
-Xinv1_p sharp slice vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+Xinv1_p sharp slice vlogic vlogic sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.37 as=0.37 pd=3.10 ps=3.10                            $ three times the NMOS, trip point near mid-supply
 Xinv2_n div2 sharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ drives the TSPC clock, about 8 fF
-Xinv2_p div2 sharp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Xinv2_p div2 sharp vlogic vlogic sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ twice the NMOS
+
+* ----------------------------------------------------------------------------
+* Logic supply
+* ----------------------------------------------------------------------------
+* The output inverters and the TSPC divider run from 0.9 of vdd, less about
+* 0.1 V of load drop. Their floating nodes are pushed 0.15 to 0.2 V past the
+* rails by clock coupling, which from a full vdd of 1.89 V puts 2.1 V across
+* a device at ff_hot. The TSPC still counts to 1.7 GHz at 1.45 V at ss_cold.
+Xlogic_top vdd vlogic vss sky130_fd_pr__res_high_po w=1 l=2.1  $ 1.05 kohm, with Xlogic_bot 0.9 of vdd
+Xlogic_bot vlogic vss vss sky130_fd_pr__res_high_po w=1 l=28   $ 9.5 kohm, 0.95 kohm source, 0.17 mA
+Xlogic_cap vss vlogic vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=4
++ ad=5.8 as=5.8 pd=40.58 ps=40.58                            $ about 1.4 pF, settles in 1.3 ns with the divider source
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -91,6 +105,7 @@ Cwire_mirror mirror vss 1f
 Cwire_slice  slice  vss 1f
 Cwire_sharp  sharp  vss 1f
 Cwire_div2   div2   vss 3f
+Cwire_vlogic vlogic vss 10f
 Cwire_reset  reset  vss 2f
 Cwire_sense  sense  vss 0.5f
 Cwire_ready  ready  vss 0.5f

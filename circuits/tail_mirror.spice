@@ -7,8 +7,10 @@
 * ----------------------------------------------------------------------------
 * Enable inverter
 * ----------------------------------------------------------------------------
+* The NMOS is wide to hold en_b at vss against the tail switch's gate-drain
+* charge, about 0.1 pF, while the tail rises at start-up.
 xinvp  en_b en vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinvn  en_b en vss vss  sky130_fd_pr__nfet_01v8  w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn  en_b en vss vss  sky130_fd_pr__nfet_01v8  w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ----------------------------------------------------------------------------
 * Reference diode

@@ -2,14 +2,21 @@
 * tspc_div4.spice : TSPC divide-by-4 giving DCO/8
 * ============================================================================
 
-.subckt tspc_div4 div2 ckv en vdd vss
+.subckt tspc_div4 div2 ckv enable vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable
 * ----------------------------------------------------------------------------
-Xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* vdd is the divider's logic supply, 0.9 of the chip supply. The enable input
+* swings to the chip supply, so it drives only this inverter's gates, and en is
+* a copy at the logic supply for the stages.
+Xenb_n enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                            $ minimum logic
-Xenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xenb_p enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ twice the NMOS
+Xen_n  en  enb    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                            $ minimum logic
+Xen_p  en  enb    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ twice the NMOS
 
 * ----------------------------------------------------------------------------
@@ -44,6 +51,7 @@ Xdrv2_p ckv   ckv_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 Cwire_enb    enb    vss 2f
+Cwire_en     en     vss 2f
 Cwire_state1 state1 vss 0.5f
 Cwire_clk2_b clk2_b vss 0.5f
 Cwire_clk2   clk2   vss 1f
