@@ -28,11 +28,11 @@ xpad     tankp tankn vdd 0           tank_pad
 * ----------------------------------------------------------------------------
 * banks at mid-scale, 0.45 pF differential
 xbanks   tankp tankn  sky130_fd_pr__cap_mim_m3_1  w=14.8 l=14.8 mf=1
-* CML buffer inputs, 30 fF a side
-xbufp    tankp 0      sky130_fd_pr__cap_mim_m3_1  w=3.7 l=3.7 mf=1
-xbufn    tankn 0      sky130_fd_pr__cap_mim_m3_1  w=3.7 l=3.7 mf=1
-* CML tails on bias_n, 32 units in the buffer and 60 in the divider
-xtails   0 bias_n 0 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=92
+* CML buffer inputs, a 0.13 pF MIM into the pair's gate, about 15 fF a side
+xbufp    tankp 0      sky130_fd_pr__cap_mim_m3_1  w=2.7 l=2.7 mf=1
+xbufn    tankn 0      sky130_fd_pr__cap_mim_m3_1  w=2.7 l=2.7 mf=1
+* CML tails on bias_n, 24 units in the buffer and 57 in the divider
+xtails   0 bias_n 0 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=81
 
 * differential probe current for the core admittance
 iprobe   tankn tankp  dc 0 ac 1

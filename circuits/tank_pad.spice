@@ -15,8 +15,8 @@
 * follows vdd, so the pad adds about 10%/V of its value to supply pushing.
 * L 0.35 holds Q near 50. At L 0.25 the capacitance moves 1.3% between
 * corners, and at L 0.5 the Q falls to 33.
-xpadp  tankp vdd tankp tankp  sky130_fd_pr__pfet_01v8  w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 m=39
-xpadn  tankn vdd tankn tankn  sky130_fd_pr__pfet_01v8  w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 m=39
+xpadp  tankp vdd tankp tankp  sky130_fd_pr__pfet_01v8  w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 m=38
+xpadn  tankn vdd tankn tankn  sky130_fd_pr__pfet_01v8  w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 m=38
 
 * ----------------------------------------------------------------------------
 * Estimated parasitics

@@ -189,7 +189,11 @@ after the fix.
        about 2.30 V while the switch gate is at 0 V, above the 1.95 V that the
        PDK allows across a 1.8 V device.
      - serious
-     - PLACEHOLDER_V1
+     - The bias inverters of the channel and coarse banks pull the off
+       plates to 0.55 of vdd from a res_high_po divider with a 0.5 pF MIM.
+       The plates stay between 0.60 and 1.73 V. The TSPC divider and the
+       converter's output inverters, whose floating nodes overshoot the
+       rails, run from a 0.9 x vdd logic supply.
      - ``device_voltage`` row (voltages bench, every corner)
    * - V2
      - The divider chain was qualified at a 0.8 V input common mode. At the
@@ -197,7 +201,10 @@ after the fix.
        side, while the whole circuit swings about 0.40 V a side at the
        lowest carrier.
      - serious
-     - PLACEHOLDER_V2
+     - The buffer's inputs are coupled through 0.13 pF MIMs and biased at
+       0.6 of vdd. The divider bench drives the chain at 0.54 V common mode
+       and 0.278 V a side, 70% of the least swing (0.397 V at ss_cold,
+       channel 63, every modulation unit on).
      - ``divider_ratio`` row (2.10 and 2.75 GHz, 12 mismatch samples, every
        corner), ``function`` row at both ends of the part
    * - V3
