@@ -44,7 +44,7 @@ Rtankn driven tankn 100
 * ----------------------------------------------------------------------------
 Xbuffer tankp tankn bufp bufn bias_n vdd vss cml_buffer
 Xdiv2   bufp bufn div2 vlogic bias_n en vdd vss cml_div2
-Xdiv4   div2 ckv en vlogic vss tspc_div4
+Xdiv4   div2 ckv en vlogic vss vdd tspc_div4
 Cckv    ckv  vss 20f
 Cbias   bias_n vss 10f
 Cdiv2   div2 vss 3f

@@ -51,8 +51,8 @@ save v(xdut.xdco.xcoarse.xunit0.platep) v(xdut.xdco.xcoarse.xunit0.platen)
 save v(xdut.xdco.xcoarse.level) v(xdut.xdco.xcoarse.xunit0.bias)
 save v(xdut.xdco.xcoarse.xunit14.platep) v(xdut.xdco.xcoarse.xunit14.platen)
 save v(xdut.xdco.xcoarse.xunit14.bias)
-save v(xdut.xdco.xfine.xunit0.shared) v(xdut.xdco.xfine.xunit63.shared)
-save v(xdut.xdco.xfine.xdummy0.shared)
+* The drawn array is extracted flat, so its inner nets are named unit_net.
+save v(xdut.xdco.xfine.xunit0_shared) v(xdut.xdco.xfine.xunit63_shared)
 save v(xdut.xdco.xmirror.en_b) v(xdut.xdco.xmirror.tail_sw) v(xdut.xdco.xmirror.copy_sw)
 save v(xdut.xdco.xbuffer.common) v(xdut.xdco.xbuffer.gatep) v(xdut.xdco.xbuffer.gaten)
 save v(xdut.xdco.xdiv2.q1p) v(xdut.xdco.xdiv2.q1n) v(xdut.xdco.xdiv2.q2p) v(xdut.xdco.xdiv2.q2n)
@@ -111,10 +111,10 @@ let coarse_off = larger(coarse_off, dev(knoff, v(xdut.ct14), 0, 0))
 let coarse_off = larger(coarse_off, dev(kboff, v(xdut.ct14), klevel, klevel))
 let coarse_off = larger(coarse_off, dev(kboff, v(xdut.ct14), 0, 0))
 
-* fine units, unit 0 on, unit 63 and the dummies off
-let son  = v(xdut.xdco.xfine.xunit0.shared)
-let soff = v(xdut.xdco.xfine.xunit63.shared)
-let sdum = v(xdut.xdco.xfine.xdummy0.shared)
+* fine units, unit 0 on, unit 63 off
+* A dummy has its line on vss, so it is biased exactly as an off unit.
+let son  = v(xdut.xdco.xfine.xunit0_shared)
+let soff = v(xdut.xdco.xfine.xunit63_shared)
 let fine_on  = dev(son, v(tankp), son, 0)
 let fine_on  = larger(fine_on, dev(son, v(tankn), son, 0))
 let fine_on  = larger(fine_on, dev(son, v(xdut.ft0), v(vdd), v(vdd)))
@@ -123,8 +123,6 @@ let fine_off = dev(soff, v(tankp), soff, 0)
 let fine_off = larger(fine_off, dev(soff, v(tankn), soff, 0))
 let fine_off = larger(fine_off, dev(soff, v(xdut.ft63), v(vdd), v(vdd)))
 let fine_off = larger(fine_off, dev(soff, v(xdut.ft63), 0, 0))
-let fine_off = larger(fine_off, dev(sdum, v(tankp), sdum, 0))
-let fine_off = larger(fine_off, dev(sdum, v(tankn), sdum, 0))
 
 * tank pad
 let pad = larger(dev(v(tankp), v(vdd), v(tankp), v(tankp)), dev(v(tankn), v(vdd), v(tankn), v(tankn)))
@@ -234,7 +232,7 @@ let tspc = larger(tspc, dev(clk2, clk2b, vlogic, vlogic))
 let tspc = larger(tspc, dev(ckvb, state2, 0, 0))
 let tspc = larger(tspc, dev(ckvb, state2, vlogic, vlogic))
 let tspc = larger(tspc, dev(v(ckv), ckvb, 0, 0))
-let tspc = larger(tspc, dev(v(ckv), ckvb, vlogic, vlogic))
+let tspc = larger(tspc, dev(v(ckv), ckvb, v(vdd), v(vdd)))
 * first toggle stage
 let clk = div2
 let out = state1

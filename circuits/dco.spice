@@ -29,7 +29,7 @@ xfine     tankp tankn
 * Buffer and dividers
 xbuffer   tankp tankn bufp bufn bias_n vdd vss cml_buffer
 xdiv2     bufp bufn div2 vlogic bias_n en vdd vss cml_div2
-xdiv4     div2 ckv en vlogic vss tspc_div4
+xdiv4     div2 ckv en vlogic vss vdd tspc_div4
 
 * Estimated wire loads
 * Routing between the blocks only; each block carries its own wiring.
