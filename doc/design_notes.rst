@@ -61,6 +61,23 @@ modulation banks off, about 0.1 GHz low. The core adds about 380 fF against
 the 280 fF of the plan, and the channel bank's off capacitance is 182 fF. The
 tank pad was cut from 45 to 39 units a side.
 
+1.7 Band moved down by the drawn array
+--------------------------------------
+
+The extracted fine array adds about 52 fF of differential wiring load to the
+tank, and the V1 and V2 repairs added about 7 MHz more. Channel 0 at ss_cold
+fell from 2.5565 to about 2.516 GHz, inside the 20 MHz margin kept for the
+integration error of the absolute rows. The tank pad went from 39 to 38
+units a side, which gives 2.5347 GHz for channel 0 at ss_cold and
+2.2547 GHz for channel 63 at ff_hot (channel bench).
+
+1.8 Enable inverter pulled below vss
+------------------------------------
+
+The gate-drain charge of the 400 um tail switch pulled en_b to -66 mV at
+start-up, 1.956 V across the enable inverter at ff_hot. The inverter's NMOS is
+now 10 um wide, which gives 1.921 V.
+
 2. Banks
 ========
 
@@ -102,6 +119,17 @@ saw another time grid. The step is now a period over 84 and the slot is 1.5
 periods. A settle of a quarter period left a step error that alternated with
 the switching phase, so half a period is used.
 
+2.6 Off plates above the device rating
+--------------------------------------
+
+At ff_hot the off channel plates peaked at 2.51 V and the coarse plates at
+2.39 V against a switch gate at 0 V. The bias inverters held the plates at
+vdd, and the MIM added both the tank swing and the common-mode step at
+enable. The pull-ups now take their source and well from a level of 0.55 of
+vdd, made by a res_high_po divider in each bank and held by a 0.5 pF MIM. The
+plates stay between 0.60 and 1.73 V at every corner, start-up included, and
+the higher off capacitance moved channel 0 down by about 7 MHz.
+
 3. Buffer and dividers
 ======================
 
@@ -134,6 +162,50 @@ fit under 1.71 V. The converter's pair now takes the latch outputs through
 
 The first reset pull-downs drew 0.86 mA while en was low. They are now 0.42 um
 wide at L = 0.5 um (0.2 mA).
+
+3.5 Divider starved at the tank's own common mode
+-------------------------------------------------
+
+Driven at 0.54 V common mode and 0.28 V a side (70% of the least tank swing),
+the chain counted in none of 24 runs at ss_cold, with 0.16 V of buffer
+swing, because the DC-coupled pair's tail had no headroom. The inputs are
+now coupled through 0.13 pF MIMs and biased at 0.6 of vdd through 30 kohm,
+with a 0.6 mA tail. All 72 runs of the divider row lie between 7.9983 and
+8.0000, and at ss_cold the chain still divides at 0.14 V a side.
+
+3.6 TSPC floating nodes past the rails
+--------------------------------------
+
+With the plates repaired, the TSPC divider still put 2.106 V across its
+devices at ff_hot, because clock coupling pushes its floating nodes 0.15 to
+0.2 V past the rails. More node capacitance (up to 9 fF), reordered stacks,
+slower clock edges and a static master-slave stage all stayed above 1.95 V.
+The converter's output inverters and the TSPC stages now run from a logic
+supply of 0.9 of vdd, made by a res_high_po divider with a 1.4 pF MOS decap,
+and the worst TSPC pair is 1.90 V at ff_hot.
+
+3.7 Start control kicked at enable
+----------------------------------
+
+The en edge kicked reset to 1.944 V, and the converter's tail start pulled
+slice to -60 mV (1.950 V). A 9 fF MIM on each node brought them to 1.924 V
+and 1.919 V.
+
+3.8 Logic supply settling
+-------------------------
+
+With a 2.7 pF decap the logic supply settled its 0.1 V load step with a
+2.6 ns time constant, and the ckv period drifted, so the divider read 8.0085
+at ss_cold and 2.75 GHz. The decap is 1.4 pF, and the divider bench counts
+edges from 15 ns.
+
+3.9 ckv short of the chip supply
+--------------------------------
+
+Once the TSPC ran from the logic supply, ckv's high level stopped 0.18 V
+short of vdd, although it clocks logic on vdd. The last inverter now runs
+from vdd. Its input stops 0.1 of vdd short of that supply, which leaves the
+PMOS below threshold, and the device voltage row reads 1.924 V at ff_hot.
 
 4. Benches and logic
 ====================
@@ -187,3 +259,92 @@ doubled the points, and the first 300 ns startup record did not finish in
 benches that compare frequencies use a 4 ps ceiling, and the channel bank's
 capacitance is read from a lone bank with alter in place of a reset for
 each code.
+
+4.7 Lone bank sweep beside the whole oscillator
+-----------------------------------------------
+
+The channel and span decks swept the lone channel bank by AC beside the whole
+DCO, and each AC point re-solved the whole deck's operating point. The sweep
+is now its own deck (benches/channel_cap.sp), run by the channel, span and
+fine step benches in the corner's folder. The channel bench costs 3.6 CPU
+minutes at tt.
+
+4.8 Coarser time grid in fine_dnl
+---------------------------------
+
+A step of a 42nd of a period, in place of an 84th, cut the run by only 22%
+and raised the DNL at tt from 0.04 to 0.09 LSB to 0.16 to 0.24 LSB over the
+same 12 samples, an error of the grid. The 84th was kept.
+
+4.9 Start-up record longer than its figure
+------------------------------------------
+
+The start-up record ran 300 ns for a swing that reaches 90% in 19 ns at
+ss_cold. Cut to 150 ns, the same record gives the same t90 to 0.1 ps, and the
+settled-swing test still compares the last 50 ns with the 50 ns before.
+
+4.10 Fine step channel guesses
+------------------------------
+
+The fine step bench ran its stepped transients at two guessed channels and
+ran again at the nearest channels where the guess missed, which it did by
+one code at tt (four 50 ns runs, 8.2 CPU minutes). Two 20 ns anchors at
+mid-scale now locate the channels first, and the stepped runs use 8 ns
+phases (5.7 CPU minutes at tt, the same figures).
+
+4.11 Probes inside the extracted array
+--------------------------------------
+
+The extracted array is flat, and signoff maps a probe written with
+schematic names only where the drawn cell is the bench's own instance. The
+voltages bench reaches the array through the whole oscillator, so it names
+the extracted nets (xunit0_shared). The dummies' shared nodes carry no
+label, and a dummy is biased exactly as an off unit, which the bench probes.
+
+5. Layout
+=========
+
+5.1 Tank rails facing across units
+----------------------------------
+
+The first array placed every unit with tankp on the left, so each tankn rail
+ran 0.3 um from the next unit's tankp rail over the full 51 um. Extraction gave
+46.7 fF between tankp and tankn and about 97 fF of differential load. Every
+other column is now mirrored, so facing rails carry one net, and the coupling
+fell to 5 fF.
+
+5.2 Unequal load at the array edges
+-----------------------------------
+
+With every other column mirrored, both outer rails were tankp, next to the vdd
+straps, which gave 108.8 fF on tankp against 102.1 fF on tankn. The right half
+is now the left's mirror with the nets swapped, and a 2 um gap separates the
+two opposite rails at the centre. The nets then carried 105.1 and 105.6 fF.
+
+5.3 Merged rails
+----------------
+
+Filling the space between two same-net rails into one 0.9 um rail raised the
+load to 110 fF a net, because Magic already screens facing edges and the wider
+metal crosses more thermometer tracks. The merge was reverted, and narrowing
+the rails from 0.3 to 0.2 um lowered the load from 105 to 99.5 fF.
+
+5.4 Well overlap in the driver
+------------------------------
+
+The pull-down's p-well overlapped the pull-up's n-well by 25 nm, and Magic's
+GDS writer reported that parent and child disagreed on NWELL. The pull-up
+moved 50 nm away.
+
+5.5 Generator scale
+-------------------
+
+With ``units microns`` set before the kit's device generators were called,
+they drew at the wrong scale (contacts under 0.17 um). The script keeps
+Magic's internal units and gives coordinates with a um suffix.
+
+5.6 Magic's exit status
+-----------------------
+
+Magic returns 0 after an error in its script. The make rule removes the GDS
+first and fails if none is written.
