@@ -87,14 +87,17 @@ clean:
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
-# Each sweep runs signoff sim two simulations at a time and rewrites its
-# document, failures included. It exits non-zero when any run failed.
+# Each sweep calls signoff sim once a job, two at a time, and writes what it
+# printed into its document, failures included. It exits non-zero when any
+# call failed.
 
 .PHONY: crossed mismatch tank-swing dnl-swing
 
-SWEEPS := $(BUILD)/sweeps
+SWEEPS  := $(BUILD)/sweeps
+SWEEP   := $(PYTHON) tools/sweep.py
+NOMINAL := --samples 0
 
-# crossed corners, about 35 CPU minutes before the voltages testbench exists
+# crossed corners, each block's shortest testbench
 CROSSED_CORNERS := ss_cold_hv ss_hot ss_cold_rclow ff_hot_lv ff_cold ff_hot_rchigh
 CROSSED_BENCHES := headroom divider bank_cap fine_dnl channel voltages
 SKEWED_CORNERS  := sf fs
@@ -102,44 +105,41 @@ SKEWED_BENCHES  := headroom divider bank_cap fine_dnl
 
 crossed: all
 	rm -rf $(SWEEPS)/crossed
-	$(PYTHON) tools/sweep.py crossed --config signoff/sweeps/crossed.toml \
-	  --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" \
-	  --skewed "$(SKEWED_CORNERS)" --skewed-benches "$(SKEWED_BENCHES)" \
-	  --out $(SWEEPS)/crossed --doc doc/crossed_corners.rst
+	$(SWEEP) crossed --config signoff/sweeps/crossed.toml --out $(SWEEPS)/crossed \
+	  $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),--job "$(corner) $(bench) $(NOMINAL)")) \
+	  $(foreach corner,$(SKEWED_CORNERS),$(foreach bench,$(SKEWED_BENCHES),--job "$(corner) $(bench) $(NOMINAL)"))
 
 # coarse units against the fine bank, fixed-seed samples
 MISMATCH_CORNERS := tt ss_cold ff_hot
 MISMATCH_SAMPLES := 12
-DEFAULT_SCALE    := 1363
 
 mismatch: all
 	rm -rf $(SWEEPS)/mismatch
-	$(PYTHON) tools/sweep.py mismatch --config signoff/sweeps/mismatch.toml \
-	  --corners "$(MISMATCH_CORNERS)" --samples $(MISMATCH_SAMPLES) \
-	  --default-scale $(DEFAULT_SCALE) --out $(SWEEPS)/mismatch --doc doc/coarse_mismatch.rst
+	$(SWEEP) mismatch --config signoff/sweeps/mismatch.toml --out $(SWEEPS)/mismatch \
+	  $(foreach corner,$(MISMATCH_CORNERS),--job "$(corner) coarse_match --samples $(MISMATCH_SAMPLES)")
 
 # tank swing at the band ends, which sets the swings below
 SWING_CORNERS := tt ss_cold ff_hot
 
 tank-swing: all
 	rm -rf $(SWEEPS)/tank_swing
-	$(PYTHON) tools/sweep.py tank-swing --config signoff/sweeps/dnl_swing.toml \
-	  --corners "$(SWING_CORNERS)" --out $(SWEEPS)/tank_swing --doc doc/tank_swing.rst
+	$(SWEEP) tank-swing --config signoff/sweeps/dnl_swing.toml --out $(SWEEPS)/tank_swing \
+	  $(foreach corner,$(SWING_CORNERS),--job "$(corner) tank_swing")
 
 # fine DNL at the least and largest tank swing (volts a side and common mode,
-# from doc/tank_swing.rst)
+# from doc/tank_swing.rst), sampled at the corner of the least swing
 SWING_LEAST      := 0.388
 SWING_LEAST_CM   := 0.586
 SWING_LARGEST    := 0.557
 SWING_LARGEST_CM := 0.557
-DNL_CORNERS      := tt ss_cold ff_hot
 DNL_SAMPLED      := ss_cold
+DNL_NOMINAL      := tt ff_hot
 DNL_SAMPLES      := 12
+LEAST            := --at amp=$(SWING_LEAST) --at cm=$(SWING_LEAST_CM)
+LARGEST          := --at amp=$(SWING_LARGEST) --at cm=$(SWING_LARGEST_CM)
 
 dnl-swing: all
 	rm -rf $(SWEEPS)/dnl_swing
-	$(PYTHON) tools/sweep.py dnl-swing --config signoff/sweeps/dnl_swing.toml \
-	  --corners "$(DNL_CORNERS)" --sampled "$(DNL_SAMPLED)" --samples $(DNL_SAMPLES) \
-	  --least $(SWING_LEAST) --least-cm $(SWING_LEAST_CM) \
-	  --largest $(SWING_LARGEST) --largest-cm $(SWING_LARGEST_CM) \
-	  --out $(SWEEPS)/dnl_swing --doc doc/dnl_swing.rst
+	$(SWEEP) dnl-swing --config signoff/sweeps/dnl_swing.toml --out $(SWEEPS)/dnl_swing \
+	  $(foreach swing,LEAST LARGEST,--job "$(DNL_SAMPLED) fine_dnl --samples $(DNL_SAMPLES) $($(swing))") \
+	  $(foreach corner,$(DNL_NOMINAL),$(foreach swing,LEAST LARGEST,--job "$(corner) fine_dnl $(NOMINAL) $($(swing))"))

@@ -7,11 +7,11 @@
 The coarse units are read by AC at the tank's common mode from a lone bank,
 as the model will take them, and the fine bank by the fine_dnl testbench at
 the tank amplitude. Sixteen lone MIMs of the coarse unit's size show whether
-the kit's MIM model draws mismatch. Each sample is also written to
-coarse_match.json for the join analysis in sweep.py.
+the kit's MIM model draws mismatch. The joins are given twice, with the
+scale word that the whole-circuit bench applies before calibration and with
+the word that a calibration of the whole banks would find.
 """
 
-import json
 import os
 import pathlib
 import re
@@ -30,8 +30,9 @@ MIMS = 16
 FREQUENCY = 2.4e9
 COMMON_MODE = 0.55
 
-# 1.0 in the Q6.6 scale word
+# 1.0 in the Q6.6 scale word, and the word used before calibration
 ONE = 64
+DEFAULT_WORD = 1363
 
 
 # ----------------------------------------------------------------------------
@@ -76,6 +77,12 @@ def join_errors(coarse_steps, fine_caps, word):
             raise MeasurementError(f"scale word {word} leaves no fine code under a coarse unit")
         errors.append((coarse_steps[k - 1] - (fine_caps[dropped] - fine_caps[0])) / step - 1)
     return np.array(errors)
+
+
+def join_figures(coarse_steps, fine_caps, word, label):
+    """Largest gap (positive) and overlap (negative) over the 15 joins."""
+    errors = join_errors(coarse_steps, fine_caps, word)
+    return {f"join_{label}_max_lsb": float(np.max(errors)), f"join_{label}_min_lsb": float(np.min(errors))}
 
 
 def unit_spread(coarse_steps, fine_caps):
@@ -174,18 +181,11 @@ def main():
         fine_caps = fine_bank(folder)
         spread = unit_spread(coarse_steps, fine_caps)
         word = scale_word(coarse_steps, fine_caps)
+        joins = {**join_figures(coarse_steps, fine_caps, DEFAULT_WORD, "default"),
+                 **join_figures(coarse_steps, fine_caps, word, "calibrated")}
     except (MeasurementError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    record = {
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "seed": os.environ.get("SIGNOFF_SEED", ""),
-        "mim_ff": [float(value) for value in mim_caps],
-        "coarse_ff": [float(value) for value in coarse_steps],
-        "fine_ff": [float(value) for value in fine_caps],
-    }
-    (folder / "coarse_match.json").write_text(json.dumps(record, indent=1) + "\n")
 
     step = (fine_caps[-1] - fine_caps[0]) / FINE
     figures = {
@@ -195,6 +195,7 @@ def main():
         "scale_word": word,
         "unit_sigma_lsb": float(np.std(spread, ddof=1)),
         "unit_worst_lsb": linearity.worst(spread),
+        **joins,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
