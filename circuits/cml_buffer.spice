@@ -8,15 +8,17 @@
 * Input coupling
 * ----------------------------------------------------------------------------
 * The tank sits near 0.55 V, which leaves a DC-coupled pair's tail no headroom
-* at ss_cold. The MIMs move the gates to 0.6 of vdd, so the tail keeps its
-* current at the least tank swing.
+* at ss_cold. The MIMs move the gates to 0.55 of vdd, so the tail keeps its
+* current at the least tank swing. The gate bias is no higher because the
+* tank's start-up overshoot rides on it, and with 0.6 of vdd and 30 kohm the
+* gates reached 1.97 V at ss and 1.89 V.
 Xcouple_p tankp gatep sky130_fd_pr__cap_mim_m3_1 w=8 l=8          $ 0.13 pF, passes 85% of the tank swing
 Xcouple_n tankn gaten sky130_fd_pr__cap_mim_m3_1 w=8 l=8          $ matches Xcouple_p
-Xgate_p   gatep ref vss sky130_fd_pr__res_high_po w=0.35 l=29     $ 30 kohm, 40 MHz corner with the MIM
-Xgate_n   gaten ref vss sky130_fd_pr__res_high_po w=0.35 l=29     $ matches Xgate_p
+Xgate_p   gatep ref vss sky130_fd_pr__res_high_po w=0.35 l=9.7    $ 10 kohm, clears the enable step in 1.3 ns
+Xgate_n   gaten ref vss sky130_fd_pr__res_high_po w=0.35 l=9.7    $ matches Xgate_p
 
-Xref_top  vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=69       $ 72 kohm, with Xref_bot 0.6 of vdd
-Xref_bot  ref vss vss sky130_fd_pr__res_high_po w=0.35 l=104      $ 108 kohm, 10 uA
+Xref_top  vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=78       $ 81 kohm, with Xref_bot 0.55 of vdd
+Xref_bot  ref vss vss sky130_fd_pr__res_high_po w=0.35 l=95       $ 99 kohm, 10 uA
 Xref_cap  ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10            $ 0.2 pF, holds ref against the second harmonic
 
 * ----------------------------------------------------------------------------

@@ -40,15 +40,16 @@ Xsecond clk2   state2 en enb vdd vss tspc_div4_toggle
 * ----------------------------------------------------------------------------
 * The last inverter runs from the chip supply (vdd_out), so ckv swings rail to
 * rail for the logic that it clocks. Its input stops 0.1 of vdd short of that
-* supply, which leaves the PMOS below threshold.
+* supply, which leaves the PMOS below threshold. At half this width the
+* input's edge kicked ckv 55 mV past vdd at ss and 1.89 V.
 Xdrv1_n ckv_b state2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                            $ minimum logic
 Xdrv1_p ckv_b state2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ twice the NMOS
-Xdrv2_n ckv   ckv_b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ 20 fF load in about 100 ps
-Xdrv2_p ckv   ckv_b  vdd_out vdd_out sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ twice the NMOS
+Xdrv2_n ckv   ckv_b  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ holds ckv against the input's kick
+Xdrv2_p ckv   ckv_b  vdd_out vdd_out sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                            $ twice the NMOS
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

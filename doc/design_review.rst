@@ -202,8 +202,8 @@ after the fix.
        lowest carrier.
      - serious
      - The buffer's inputs are coupled through 0.13 pF MIMs and biased at
-       0.6 of vdd. The divider bench drives the chain at 0.54 V common mode
-       and 0.278 V a side, 70% of the least swing (0.397 V at ss_cold,
+       0.55 of vdd. The divider bench drives the chain at 0.58 V common mode
+       and 0.274 V a side, 70% of the least swing (0.392 V at ss_cold,
        channel 63, every modulation unit on).
      - ``divider_ratio`` row (2.10 and 2.75 GHz, 12 mismatch samples, every
        corner), ``function`` row at both ends of the part
@@ -223,4 +223,4 @@ after the fix.
      - minor
      - The DNL is run at the least and the largest swing once, as a make
        target whose results are recorded.
-     - ``make dnl-swing``, PLACEHOLDER_V4
+     - ``make dnl-swing``, recorded in doc/dnl_swing.rst

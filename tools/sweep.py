@@ -103,7 +103,7 @@ def document(name, target, jobs, results):
              "=" * len(title), title, "=" * len(title), ""]
     lines += description.strip().split("\n") + [""]
     lines += [f"This file is written by ``make {target}`` (``tools/sweep.py``) from the",
-              f"circuits and testbenches of {source()}. Edit the generator, not this file.", ""]
+              f"circuits and testbenches of {source()}.", "Edit the generator, not this file.", ""]
 
     lines += ["1. Runs", "=======", "",
               "Each job below is one call of ``signoff sim`` with the corner, bench and options",
