@@ -95,7 +95,7 @@ def source():
 # Document
 # ----------------------------------------------------------------------------
 
-def document(name, target, jobs, results):
+def document(name, target, jobs, results, origin):
     title, description = SWEEPS[name]
     path = ROOT / "doc" / f"{name.replace('-', '_')}.rst"
     rule = "=" * 75
@@ -103,7 +103,7 @@ def document(name, target, jobs, results):
              "=" * len(title), title, "=" * len(title), ""]
     lines += description.strip().split("\n") + [""]
     lines += [f"This file is written by ``make {target}`` (``tools/sweep.py``) from the",
-              f"circuits and testbenches of {source()}.", "Edit the generator, not this file.", ""]
+              f"circuits and testbenches of {origin}.", "Edit the generator, not this file.", ""]
 
     lines += ["1. Runs", "=======", "",
               "Each job below is one call of ``signoff sim`` with the corner, bench and options",
@@ -134,10 +134,11 @@ def main(argv=None):
                         help="corner, bench and signoff sim options, as one string")
     arguments = parser.parse_args(argv)
 
+    origin = source()
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lambda pair: run(arguments.config, *pair, arguments.out),
                                 enumerate(arguments.job, start=1)))
-    path = document(arguments.sweep, arguments.sweep, arguments.job, results)
+    path = document(arguments.sweep, arguments.sweep, arguments.job, results, origin)
     failed = [job for job, (status, _, _) in zip(arguments.job, results) if status != 0]
     for job in failed:
         print(f"error: signoff sim failed on {job}", file=sys.stderr)
