@@ -32,3 +32,12 @@ def test_run_outside_signoff_fails(tmp_path, monkeypatch):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(deck.MeasurementError, match="no such deck"):
         deck.run_file("benches/no_such_bench.sp", tmp_path)
+
+
+def test_oscillator_deck_writes_the_columns_asked_for():
+    text = deck.oscillator("swing run", 1.71, "xdut vdd 0 dco_coded", 30, "swing", {"vp": "v(tankp)", "vn": "v(tankn)"})
+    lines = text.splitlines()
+    assert lines[0] == "swing run"
+    assert "vdd   vdd 0 1.71" in lines and "xdut vdd 0 dco_coded" in lines
+    assert ".tran 4p 30n 0 4p" in lines
+    assert lines.index("let vp = v(tankp)") < lines.index("wrdata swing.dat vp vn")

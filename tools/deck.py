@@ -55,3 +55,33 @@ def run_file(path, folder):
     if not path.is_file():
         raise MeasurementError(f"{path}: no such deck")
     return run(path.read_text(), path.stem, folder)
+
+
+def oscillator(title, vdd, instance, stop_ns, name, vectors):
+    """Whole-oscillator transient with the benches' supply, bias, enable and kick.
+
+    vectors maps each column written to name.dat to its expression.
+    """
+    lets = "\n".join(f"let {column} = {expression}" for column, expression in vectors.items())
+    return f"""{title}
+.include $ROOT/circuits/dco.spice
+.include $ROOT/benches/code_lines.spice
+.option method=gear reltol=1e-4
+vdd   vdd 0 {vdd}
+ibias ibias 0 100u
+ven   en_drive 0 dc {vdd} pwl(0 0 0.2n 0 0.25n {vdd})
+ren   en_drive en 1k
+ikick tankp tankn pulse(0 5m 1n 10p 10p 12p 1)
+{instance}
+.tran 4p {stop_ns}n 0 4p
+.control
+set num_threads=1
+save v(tankp) v(tankn)
+run
+set wr_singlescale
+set wr_vecnames
+{lets}
+wrdata {name}.dat {" ".join(vectors)}
+.endc
+.end
+"""

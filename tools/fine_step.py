@@ -34,20 +34,6 @@ COARSE_MID = 8
 FINE_MID = 32
 
 
-def header(vdd):
-    return "\n".join([
-        "fine step run",
-        ".include $ROOT/circuits/dco.spice",
-        ".include $ROOT/benches/code_lines.spice",
-        ".option method=gear reltol=1e-4",
-        f"vdd   vdd 0 {vdd}",
-        "ibias ibias 0 100u",
-        f"ven   en_drive 0 dc {vdd} pwl(0 0 0.2n 0 0.25n {vdd})",
-        "ren   en_drive en 1k",
-        "ikick tankp tankn pulse(0 5m 1n 10p 10p 12p 1)",
-    ])
-
-
 def bank_capacitance(folder):
     """Differential capacitance of a lone channel bank at each code, in fF."""
     deck.run_file("benches/channel_cap.sp", folder)
@@ -58,20 +44,7 @@ def bank_capacitance(folder):
 
 
 def simulate(folder, vdd, name, instance, stop_ns):
-    text = header(vdd) + f"""
-{instance}
-.tran 4p {stop_ns}n 0 4p
-.control
-set num_threads=1
-save v(tankp) v(tankn)
-run
-set wr_singlescale
-set wr_vecnames
-let vd = v(tankp) - v(tankn)
-wrdata {name}.dat vd
-.endc
-.end
-"""
+    text = deck.oscillator("fine step run", vdd, instance, stop_ns, name, {"vd": "v(tankp) - v(tankn)"})
     deck.run(text, name, folder)
     return post.load(str(folder / f"{name}.dat"), "vd")
 

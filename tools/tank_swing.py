@@ -86,30 +86,10 @@ def settled(time, positive, negative, stop):
 def transient(folder, vdd, end):
     channel, coarse, fine = ENDS[end]
     name = f"swing_{end}"
-    text = f"""tank swing at the {end} end of the band
-.include $ROOT/circuits/dco.spice
-.include $ROOT/benches/code_lines.spice
-.option method=gear reltol=1e-4
-vdd   vdd 0 {vdd}
-ibias ibias 0 100u
-ven   en_drive 0 dc {vdd} pwl(0 0 0.2n 0 0.25n {vdd})
-ren   en_drive en 1k
-ikick tankp tankn pulse(0 5m 1n 10p 10p 12p 1)
-xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_coded
-+ chcode={channel} ctcode={coarse} ftcode={fine} level={vdd}
-.tran 4p {STOP_NS}n 0 4p
-.control
-set num_threads=1
-save v(tankp) v(tankn)
-run
-set wr_singlescale
-set wr_vecnames
-let vp = v(tankp)
-let vn = v(tankn)
-wrdata {name}.dat vp vn
-.endc
-.end
-"""
+    instance = (f"xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_coded\n"
+                f"+ chcode={channel} ctcode={coarse} ftcode={fine} level={vdd}")
+    text = deck.oscillator(f"tank swing at the {end} end of the band", vdd, instance, STOP_NS, name,
+                           {"vp": "v(tankp)", "vn": "v(tankn)"})
     deck.run(text, name, folder)
     time, positive, negative = post.load(str(folder / f"{name}.dat"), "vp", "vn")
     stop = STOP_NS * NS
