@@ -128,8 +128,8 @@ tank-swing: all
 
 # fine DNL at the least and largest tank swing (volts a side and common mode,
 # from doc/tank_swing.rst), sampled at the corner of the least swing
-SWING_LEAST      := 0.388
-SWING_LEAST_CM   := 0.586
+SWING_LEAST      := 0.390
+SWING_LEAST_CM   := 0.585
 SWING_LARGEST    := 0.557
 SWING_LARGEST_CM := 0.557
 DNL_SAMPLED      := ss_cold

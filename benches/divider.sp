@@ -6,9 +6,9 @@ divider chain from the tank to DCO/8 at the tank's own operating point
 .option method=gear reltol=1e-4
 
 * At the lowest carrier (channel 63, every modulation unit on) the tank sits
-* at 0.54 to 0.58 V over the corners and swings 0.392 V a side at ss_cold, its
+* at 0.54 to 0.59 V over the corners and swings 0.390 V a side at ss_cold, its
 * least, at 0.58 V. The chain is driven there at 70% of that swing.
-.param fin=2.75e9 amp=0.274 vcm=0.58
+.param fin=2.75e9 amp=0.272 vcm=0.58
 .param ten=0.5n tbias=2n
 .param tsettle=15n periods=6
 .csparam fin={fin}
