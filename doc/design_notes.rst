@@ -69,7 +69,9 @@ tank, and the V1 and V2 repairs added about 7 MHz more. Channel 0 at ss_cold
 fell from 2.5565 to about 2.516 GHz, inside the 20 MHz margin kept for the
 integration error of the absolute rows. The tank pad went from 39 to 38
 units a side, which gives 2.5347 GHz for channel 0 at ss_cold and
-2.2547 GHz for channel 63 at ff_hot (channel bench).
+2.2547 GHz for channel 63 at ff_hot (channel bench). Before that step the
+crossed corner ff_hot_rchigh (fast, hot, 1.89 V, high passives) read
+2.4990 GHz for channel 0, and after it 2.5124 GHz.
 
 1.8 Enable inverter pulled below vss
 ------------------------------------
@@ -206,6 +208,23 @@ Once the TSPC ran from the logic supply, ckv's high level stopped 0.18 V
 short of vdd, although it clocks logic on vdd. The last inverter now runs
 from vdd. Its input stops 0.1 of vdd short of that supply, which leaves the
 PMOS below threshold, and the device voltage row reads 1.924 V at ff_hot.
+
+3.10 Buffer gates past the rating at a crossed corner
+-----------------------------------------------------
+
+At ss and 1.89 V (ss_cold_hv) the buffer's input gates reached 1.971 V
+against vss during start-up. They sat at 0.6 of vdd through 30 kohm, and the
+common-mode step at enable and the tank's overshoot rode on that level. The
+gates are now biased at 0.55 of vdd through 10 kohm, which clears the step in
+1.3 ns, and read 1.896 V there.
+
+3.11 ckv kicked past vdd
+------------------------
+
+With ckv's last inverter on vdd, its input's edge kicked ckv 55 mV past vdd
+at ss_cold_hv (1.946 V across the inverter). A stage of half the width made
+it worse (1.966 V), so the stage was doubled to 2 um and 4 um, which gives
+1.928 V.
 
 4. Benches and logic
 ====================

@@ -194,7 +194,8 @@ after the fix.
        The plates stay between 0.60 and 1.73 V. The TSPC divider and the
        converter's output inverters, whose floating nodes overshoot the
        rails, run from a 0.9 x vdd logic supply.
-     - ``device_voltage`` row (voltages bench, every corner)
+     - ``device_voltage`` row (voltages bench, every corner): 2.51 V at
+       ff_hot on the first circuit, 1.926 V now
    * - V2
      - The divider chain was qualified at a 0.8 V input common mode. At the
        tank's 0.55 V and ss_cold it stops counting at 2.50 GHz with 0.45 V a
@@ -203,10 +204,11 @@ after the fix.
      - serious
      - The buffer's inputs are coupled through 0.13 pF MIMs and biased at
        0.55 of vdd. The divider bench drives the chain at 0.58 V common mode
-       and 0.274 V a side, 70% of the least swing (0.392 V at ss_cold,
+       and 0.272 V a side, 70% of the least swing (0.390 V at ss_cold,
        channel 63, every modulation unit on).
      - ``divider_ratio`` row (2.10 and 2.75 GHz, 12 mismatch samples, every
-       corner), ``function`` row at both ends of the part
+       corner): no count in any run at ss_cold on the first circuit, 7.9982
+       to 8.0000 now. ``function`` row at both ends of the part
    * - V3
      - CI took 38 minutes and about 250 CPU minutes of simulation. Each
        64-code AC sweep of the lone channel bank sat in the whole-DCO deck
