@@ -25,7 +25,7 @@ The whole oscillator exists as transistors, and the modulation mapper runs in th
 
 ## 2. Results
 
-The figures below come from the CI run of commit b63aa08 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the drawn array). The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. No figure comes from the model yet.
+The figures below come from the CI run of commit 290d889 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the drawn array). The run of commit b63aa08, before the last bench changes, gave the same figures. The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. No figure comes from the model yet.
 
 The table below gives each row's worst value, its corner and its margin to the limit, then the range over the three corners (tt, ss_cold, ff_hot).
 
@@ -54,7 +54,7 @@ The reach above the centre has the least margin. It is set by the default scale 
 
 ## 3. Layout
 
-The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The sign-off run of commit b63aa08 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match of 400 devices, and the extraction adds 99.5 and 100.0 fF of wiring to tankp and tankn. The GDS is built by `make layout` and never committed.
+The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The sign-off run of commit 290d889 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match of 400 devices. The extracted netlist carries 99.5 and 100.0 fF of wiring on tankp and tankn (read from the extraction of commit d178079, whose layout script is unchanged since). The GDS is built by `make layout` and never committed.
 
 ![Fine array layout](doc/fine_array_layout.png)
 
@@ -75,7 +75,7 @@ Each block's shortest bench was run outside CI at eight crossings of the specifi
 
 The core's stack headroom at its balanced operating point, before the oscillation grows, is negative at ss_cold_rclow (-92 mV, as at ss_cold), ss_cold_hv (-17 mV) and ss_hot (-14 mV). The start-up bench shows that the core starts at ss_cold, in 18.9 ns. It was not run at the crossings.
 
-The kit's MIM model draws mismatch in ngspice (0.13 to 0.22% for the coarse unit's MIM in 12 samples), and so does the switch. With 12 fixed-seed samples a corner (`make mismatch`, 38.0 CPU minutes, record in `doc/mismatch.rst`), a coarse unit deviates from its bank's mean by 0.015 to 0.051 fine steps (sigma within a sample) and by 0.099 fine steps at most. The joins between the banks are listed below in fine steps, a gap positive and an overlap negative.
+The kit's MIM model draws mismatch in ngspice (0.13 to 0.22% for the coarse unit's MIM in 12 samples), and so does the switch. With 12 fixed-seed samples a corner (`make mismatch`, commit b63aa08, 38.0 CPU minutes, record in `doc/mismatch.rst`), a coarse unit deviates from its bank's mean by 0.015 to 0.051 fine steps (sigma within a sample) and by 0.099 fine steps at most. The joins between the banks are listed below in fine steps, a gap positive and an overlap negative.
 
 | Corner | Calibrated scale | Joins with the default scale 21.30 | Joins with the calibrated scale |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The kit's MIM model draws mismatch in ngspice (0.13 to 0.22% for the coarse unit
 
 A calibration of the whole banks removes the gaps and overlaps of up to 8.9 fine steps that a fixed scale leaves. What remains, up to 0.9 of a fine step, comes from the mapper's whole fine count and from the first fine units that each join trades, which differ from the mean of all 64.
 
-The fine DNL at the least and the largest tank swing (`make dnl-swing`, 27.3 CPU minutes, record in `doc/dnl_swing.rst`) is 0.190 LSB at worst, at ss_cold and the least swing (0.390 V a side at 0.585 V) with 12 samples. The tank's swing and common mode at both ends of the band are recorded in `doc/tank_swing.rst` (`make tank-swing`, 14.1 CPU minutes). With the common mode that goes with each swing, the fine step falls by 0.4% (ss_cold) to 6.5% (ff_hot) from the least swing to the largest.
+The fine DNL at the least and the largest tank swing (`make dnl-swing`, commit 0700818, 27.3 CPU minutes, record in `doc/dnl_swing.rst`) is 0.190 LSB at worst, at ss_cold and the least swing (0.390 V a side at 0.585 V) with 12 samples. The tank's swing and common mode at both ends of the band are recorded in `doc/tank_swing.rst` (`make tank-swing`, commit b63aa08, 14.1 CPU minutes). With the common mode that goes with each swing, the fine step falls by 0.4% (ss_cold) to 6.5% (ff_hot) from the least swing to the largest.
 
 ## 5. Ports
 
@@ -137,23 +137,23 @@ make test       # the measurement scripts' tests and the mapper's self-checking 
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The two configurations (`signoff/dco.toml` and `signoff/fine_array.toml`) run side by side.
 
-The CI run of commit b63aa08 took 20 minutes on 8 cores and 156.6 CPU minutes in all, against a budget of 30 minutes and 200 CPU minutes. The simulation minutes of each bench are listed below. Each is the span from the first to the last file of each run, summed over the bench's runs (`tools/bench_cost.py`), which stands for CPU time because every run is one single-threaded ngspice process on a core of its own.
+The CI run of commit 290d889 took 21 minutes on 8 cores and 162.9 CPU minutes in all, against a budget of 30 minutes and 200 CPU minutes. The simulation minutes of each bench are listed below. Each is the span from the first to the last file of each run, summed over the bench's runs (`tools/bench_cost.py`). It stands for CPU time, because every run is one single-threaded ngspice process and signoff starts at most one a core, and the sum lies within 3% of the run's whole CPU time, which the shell reports.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| dco | fine_dnl | 36 | 38.5 |
-| dco | dco | 3 | 25.8 |
-| dco | fine_step | 3 | 24.3 |
-| dco | startup | 3 | 20.9 |
-| dco | channel | 3 | 13.7 |
-| dco | divider | 72 | 9.2 |
-| dco | span | 3 | 7.5 |
-| dco | pushing | 3 | 6.1 |
+| dco | fine_dnl | 36 | 36.9 |
+| dco | dco | 3 | 28.7 |
+| dco | fine_step | 3 | 28.4 |
+| dco | startup | 3 | 19.0 |
+| dco | channel | 3 | 13.2 |
+| dco | span | 3 | 10.5 |
+| dco | pushing | 3 | 7.0 |
+| dco | divider | 72 | 6.4 |
 | dco | voltages | 3 | 3.5 |
-| dco | planted fault | 1 | 1.0 |
-| fine_array | fine_dnl | 3 | 4.8 |
+| dco | planted fault | 1 | 1.2 |
+| fine_array | fine_dnl | 3 | 3.8 |
 | fine_array | planted fault | 1 | 0.1 |
-| all | | 134 | 155.3 |
+| all | | 134 | 158.8 |
 
 Four sweeps run outside CI, each recording what `signoff sim` printed in its own document under `doc/`, failures included:
 
