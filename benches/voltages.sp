@@ -233,49 +233,36 @@ let tspc = larger(tspc, dev(ckvb, state2, 0, 0))
 let tspc = larger(tspc, dev(ckvb, state2, vlogic, vlogic))
 let tspc = larger(tspc, dev(v(ckv), ckvb, 0, 0))
 let tspc = larger(tspc, dev(v(ckv), ckvb, v(vdd), v(vdd)))
-* first toggle stage
-let clk = div2
-let out = state1
-let first = v(xdut.xdco.xdiv4.xfirst.first)
-let second = v(xdut.xdco.xdiv4.xfirst.second)
-let in_mid = v(xdut.xdco.xdiv4.xfirst.in_mid)
-let pre_mid = v(xdut.xdco.xdiv4.xfirst.pre_mid)
-let out_mid = v(xdut.xdco.xdiv4.xfirst.out_mid)
-let low_mid = v(xdut.xdco.xdiv4.xfirst.low_mid)
-let tspc = larger(tspc, dev(in_mid, out, vlogic, vlogic))
-let tspc = larger(tspc, dev(first, clk, in_mid, vlogic))
-let tspc = larger(tspc, dev(first, out, 0, 0))
-let tspc = larger(tspc, dev(first, en4, vlogic, vlogic))
-let tspc = larger(tspc, dev(second, clk, vlogic, vlogic))
-let tspc = larger(tspc, dev(second, first, pre_mid, 0))
-let tspc = larger(tspc, dev(pre_mid, clk, 0, 0))
-let tspc = larger(tspc, dev(out_mid, enb4, vlogic, vlogic))
-let tspc = larger(tspc, dev(out, second, out_mid, vlogic))
-let tspc = larger(tspc, dev(out, second, low_mid, 0))
-let tspc = larger(tspc, dev(low_mid, clk, 0, 0))
-let tspc = larger(tspc, dev(out, enb4, 0, 0))
-
-* second toggle stage
-let clk = clk2
-let out = state2
-let first = v(xdut.xdco.xdiv4.xsecond.first)
-let second = v(xdut.xdco.xdiv4.xsecond.second)
-let in_mid = v(xdut.xdco.xdiv4.xsecond.in_mid)
-let pre_mid = v(xdut.xdco.xdiv4.xsecond.pre_mid)
-let out_mid = v(xdut.xdco.xdiv4.xsecond.out_mid)
-let low_mid = v(xdut.xdco.xdiv4.xsecond.low_mid)
-let tspc = larger(tspc, dev(in_mid, out, vlogic, vlogic))
-let tspc = larger(tspc, dev(first, clk, in_mid, vlogic))
-let tspc = larger(tspc, dev(first, out, 0, 0))
-let tspc = larger(tspc, dev(first, en4, vlogic, vlogic))
-let tspc = larger(tspc, dev(second, clk, vlogic, vlogic))
-let tspc = larger(tspc, dev(second, first, pre_mid, 0))
-let tspc = larger(tspc, dev(pre_mid, clk, 0, 0))
-let tspc = larger(tspc, dev(out_mid, enb4, vlogic, vlogic))
-let tspc = larger(tspc, dev(out, second, out_mid, vlogic))
-let tspc = larger(tspc, dev(out, second, low_mid, 0))
-let tspc = larger(tspc, dev(low_mid, clk, 0, 0))
-let tspc = larger(tspc, dev(out, enb4, 0, 0))
+* toggle stages, each with its own clock and output
+foreach index 1 2
+  if $index = 1
+    set stage = xfirst
+    let clk = div2
+    let out = state1
+  else
+    set stage = xsecond
+    let clk = clk2
+    let out = state2
+  end
+  let first = v(xdut.xdco.xdiv4.{$stage}.first)
+  let second = v(xdut.xdco.xdiv4.{$stage}.second)
+  let in_mid = v(xdut.xdco.xdiv4.{$stage}.in_mid)
+  let pre_mid = v(xdut.xdco.xdiv4.{$stage}.pre_mid)
+  let out_mid = v(xdut.xdco.xdiv4.{$stage}.out_mid)
+  let low_mid = v(xdut.xdco.xdiv4.{$stage}.low_mid)
+  let tspc = larger(tspc, dev(in_mid, out, vlogic, vlogic))
+  let tspc = larger(tspc, dev(first, clk, in_mid, vlogic))
+  let tspc = larger(tspc, dev(first, out, 0, 0))
+  let tspc = larger(tspc, dev(first, en4, vlogic, vlogic))
+  let tspc = larger(tspc, dev(second, clk, vlogic, vlogic))
+  let tspc = larger(tspc, dev(second, first, pre_mid, 0))
+  let tspc = larger(tspc, dev(pre_mid, clk, 0, 0))
+  let tspc = larger(tspc, dev(out_mid, enb4, vlogic, vlogic))
+  let tspc = larger(tspc, dev(out, second, out_mid, vlogic))
+  let tspc = larger(tspc, dev(out, second, low_mid, 0))
+  let tspc = larger(tspc, dev(low_mid, clk, 0, 0))
+  let tspc = larger(tspc, dev(out, enb4, 0, 0))
+end
 
 * ----------------------------------------------------------------------------
 * Figures

@@ -4,9 +4,9 @@
 # ============================================================================
 """Coarse units against the fine bank, one mismatch sample a run.
 
-The coarse units are read by AC at the tank's common mode from a lone bank,
-as the model will take them, and the fine bank by the fine_dnl testbench at
-the tank amplitude. Sixteen lone MIMs of the coarse unit's size show whether
+The coarse units are read by AC at the tank's common mode from a lone bank
+(benches/bank_cap.sp), as the model will take them, and the fine bank by the
+fine_dnl testbench at the tank amplitude. Sixteen lone MIMs of the coarse unit's size show whether
 the kit's MIM model draws mismatch. The joins are given twice, with the
 scale word that the whole-circuit bench applies before calibration and with
 the word that a calibration of the whole banks would find.
@@ -125,32 +125,9 @@ def lone_mims(folder):
     return values
 
 
-def coarse_bank(folder, vdd):
-    lines = [
-        "lone coarse bank by code",
-        ".option method=gear",
-        f"vdd vdd 0 {vdd}",
-        f"vcop srccop 0 dc {COMMON_MODE} ac 0.5",
-        f"vcon srccon 0 dc {COMMON_MODE} ac -0.5",
-        "rcop srccop cop 10",
-        "rcon srccon con 10",
-    ]
-    for unit in range(COARSE):
-        lines += [f"vct{unit} drvct{unit} 0 0", f"rct{unit} drvct{unit} ct{unit} 1k"]
-    lines.append("xcoarse cop con " + " ".join(f"ct{unit}" for unit in range(COARSE)) + " vdd 0 coarse_bank")
-    lines += [".control", "set num_threads=1", "shell rm -f coarse_cap.txt"]
-    for code in range(COARSE + 1):
-        if code > 0:
-            lines.append(f"alter vct{code - 1} dc = {vdd}")
-        lines += [
-            f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-            "let y = (i(vcon) - i(vcop))/2/(v(cop) - v(con))",
-            f"let cap_ff = 1e15*imag(y)/(2*pi*{FREQUENCY})",
-            f"echo \"{code} $&cap_ff\" >> coarse_cap.txt",
-            "destroy",
-        ]
-    lines += [".endc", ".end", ""]
-    deck.run("\n".join(lines), "coarse", folder)
+def coarse_bank(folder):
+    """Step of each coarse unit, in fF, from the bank_cap testbench."""
+    deck.run_file("benches/bank_cap.sp", folder)
     codes, values = linearity.read_codes(str(folder / "coarse_cap.txt"))
     if len(codes) != COARSE + 1:
         raise MeasurementError(f"{len(codes)} coarse codes, {COARSE + 1} expected")
@@ -174,10 +151,9 @@ def fine_bank(folder):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         mim_caps = lone_mims(folder)
-        coarse_steps = coarse_bank(folder, vdd)
+        coarse_steps = coarse_bank(folder)
         fine_caps = fine_bank(folder)
         spread = unit_spread(coarse_steps, fine_caps)
         word = scale_word(coarse_steps, fine_caps)
