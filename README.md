@@ -25,7 +25,7 @@ The whole oscillator exists as transistors, and the modulation mapper runs in th
 
 ## 2. Results
 
-The figures below come from the CI run of commit 290d889 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the drawn array). The run of commit b63aa08, before the last bench changes, gave the same figures. The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. No figure comes from the model yet.
+The figures below come from the CI run of commit 9c93d56 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the drawn array). The runs of commits b63aa08 and 290d889, before the last bench changes, gave the same figures. The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. No figure comes from the model yet.
 
 The table below gives each row's worst value, its corner and its margin to the limit, then the range over the three corners (tt, ss_cold, ff_hot).
 
@@ -54,7 +54,7 @@ The reach above the centre has the least margin. It is set by the default scale 
 
 ## 3. Layout
 
-The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The sign-off run of commit 290d889 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match of 400 devices. The extracted netlist carries 99.5 and 100.0 fF of wiring on tankp and tankn (read from the extraction of commit d178079, whose layout script is unchanged since). The GDS is built by `make layout` and never committed.
+The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The sign-off run of commit 9c93d56 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match of 400 devices. The extracted netlist carries 99.5 and 100.0 fF of wiring on tankp and tankn (read from the extraction of commit d178079, whose layout script is unchanged since). The GDS is built by `make layout` and never committed.
 
 ![Fine array layout](doc/fine_array_layout.png)
 
@@ -137,23 +137,23 @@ make test       # the measurement scripts' tests and the mapper's self-checking 
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The two configurations (`signoff/dco.toml` and `signoff/fine_array.toml`) run side by side.
 
-The CI run of commit 290d889 took 21 minutes on 8 cores and 162.9 CPU minutes in all, against a budget of 30 minutes and 200 CPU minutes. The simulation minutes of each bench are listed below. Each is the span from the first to the last file of each run, summed over the bench's runs (`tools/bench_cost.py`). It stands for CPU time, because every run is one single-threaded ngspice process and signoff starts at most one a core, and the sum lies within 3% of the run's whole CPU time, which the shell reports.
+The CI run of commit 9c93d56 took 23 minutes on 8 cores and 180.9 CPU minutes in all, against a budget of 30 minutes and 200 CPU minutes. The run of commit 290d889, with the same benches, took 21 minutes and 162.9 CPU minutes, so the machine's load moves these figures by about 10%. The simulation minutes of each bench in the run of 9c93d56 are listed below. Each is the span from the first to the last file of each run, summed over the bench's runs (`tools/bench_cost.py`). It stands for CPU time, because every run is one single-threaded ngspice process and signoff starts at most one a core, and the sum lies within 1% of the run's whole CPU time, which the shell reports.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
 | dco | fine_dnl | 36 | 36.9 |
-| dco | dco | 3 | 28.7 |
-| dco | fine_step | 3 | 28.4 |
-| dco | startup | 3 | 19.0 |
-| dco | channel | 3 | 13.2 |
-| dco | span | 3 | 10.5 |
-| dco | pushing | 3 | 7.0 |
-| dco | divider | 72 | 6.4 |
-| dco | voltages | 3 | 3.5 |
-| dco | planted fault | 1 | 1.2 |
-| fine_array | fine_dnl | 3 | 3.8 |
+| dco | dco | 3 | 33.4 |
+| dco | fine_step | 3 | 29.0 |
+| dco | startup | 3 | 25.6 |
+| dco | channel | 3 | 17.0 |
+| dco | span | 3 | 12.1 |
+| dco | pushing | 3 | 9.7 |
+| dco | divider | 72 | 7.0 |
+| dco | voltages | 3 | 3.4 |
+| dco | planted fault | 1 | 0.9 |
+| fine_array | fine_dnl | 3 | 6.3 |
 | fine_array | planted fault | 1 | 0.1 |
-| all | | 134 | 158.8 |
+| all | | 134 | 181.5 |
 
 Four sweeps run outside CI, each recording what `signoff sim` printed in its own document under `doc/`, failures included:
 
