@@ -4,11 +4,16 @@ dco whole oscillator with the modulation mapper acting on ckv
 * ============================================================================
 * Gear, 4 ps ceiling. Each phase is measured after the mapper's pipeline and
 * the swing have settled.
-*   0-35 ns     channel 32, modulation 0       carrier and supply current
-*   35-58 ns    channel 63, modulation 0       centre at the lowest channel
-*   58-78 ns    channel 63, modulation 511     top of the modulation range
-*   78-108 ns   channel 63, modulation -512    lowest frequency of the part
-*   108-136 ns  channel 0, modulation 511      highest frequency of the part
+*   0-53 ns     channel 32, modulation 0       carrier and supply current
+*   53-76 ns    channel 63, modulation 0       centre at the lowest channel
+*   76-96 ns    channel 63, modulation 511     top of the modulation range
+*   96-126 ns   channel 63, modulation -512    lowest frequency of the part
+*   126-154 ns  channel 0, modulation 511      highest frequency of the part
+* The mapper's bank lines follow mod by eight ckv periods, about 28 ns here,
+* so each modulation step is applied 18 ns before its phase begins; the lines
+* change as the phase begins, and the phase before keeps its own. The first
+* phase holds the reset synchroniser and the whole pipeline: the lines are
+* set by the tenth ckv edge, about 36 ns.
 * The channel bank's plates settle through their bias resistors, so a channel
 * change is given 15 ns before its phase is measured.
 * The whole logic runs in d_cosim on ckv and ref. cal_start stays low, so no
@@ -36,16 +41,16 @@ vcal  cal_drive 0 0
 rcal  cal_drive cal_start 1k
 
 * Channel 32, 63, 0
-vch5  ch5_drive 0 pwl(0 {vdd} 108n {vdd} 108.05n 0)
+vch5  ch5_drive 0 pwl(0 {vdd} 126n {vdd} 126.05n 0)
 rch5  ch5_drive ch_user5 1k
-vch0  ch0_drive 0 pwl(0 0 35n 0 35.05n {vdd} 108n {vdd} 108.05n 0)
+vch0  ch0_drive 0 pwl(0 0 53n 0 53.05n {vdd} 126n {vdd} 126.05n 0)
 rch0  ch0_drive ch_user0 1k
 rch1  ch0_drive ch_user1 1k
 rch2  ch0_drive ch_user2 1k
 rch3  ch0_drive ch_user3 1k
 rch4  ch0_drive ch_user4 1k
 
-* Modulation 0, 511, -512, 511
+* Modulation 0, 511, -512, 511, each 18 ns ahead of its phase
 vmod9 mod9_drive 0 pwl(0 0 78n 0 78.05n {vdd} 108n {vdd} 108.05n 0)
 rmod9 mod9_drive mod9 1k
 vmod0 mod0_drive 0 pwl(0 0 58n 0 58.05n {vdd} 78n {vdd} 78.05n 0 108n 0 108.05n {vdd})
@@ -68,7 +73,7 @@ xdut vdd 0 ibias en rst_n ref cal_start ch_user0 ch_user1 ch_user2 ch_user3 ch_u
 + bufp bufn ckv tankp tankn cal_done cal_error dco_calibrated level={vdd}
 cckv ckv 0 20f
 
-.tran 4p 136n 0 4p
+.tran 4p 154n 0 4p
 
 .control
 set num_threads=1

@@ -20,16 +20,16 @@ buffer, a CML divide-by-2 and a TSPC divide-by-4 deliver DCO/8 (ckv).
 
 The modulation code is split between the two banks by a scale word, the
 coarse unit measured in fine units. On request, the start-up calibration
-counts ckv edges over 1 ms windows of the 26 MHz reference at channels 0 and
-63, with the coarse bank full (Nb), the fine bank full (Nc) and both empty
-(Na, counted twice), and computes each scale as
+counts ckv edges over 1 ms windows of the 26 MHz reference at channels 0, 32
+and 63, with the coarse bank full (Nb), the fine bank full (Nc) and both
+empty (Na, counted twice), and computes each scale as
 
    scale = (64/15) (Na^2 - Nb^2) Nc^2 / ((Na^2 - Nc^2) Nb^2)
 
 which is exact for an LC tank because 1/f^2 is linear in C. The scale of
-every other channel is interpolated between the two ends, so the banks join
+every other channel is the quadratic through the three, so the banks join
 without a gap or an overlap at every channel, corner and supply. The
-calibration takes about 10 ms.
+calibration takes about 15 ms.
 
 The blocks are listed below.
 
@@ -54,7 +54,7 @@ The blocks are listed below.
    * - cml_buffer, cml_div2, tspc_div4
      - MIM-coupled CML buffer, CML divide-by-2 and TSPC divide-by-4 to ckv
    * - mod_mapper (logic)
-     - three pipeline stages on ckv, from the signed modulation code to the
+     - eight pipeline stages on ckv, from the signed modulation code to the
        thermometer lines, saturating at both ends
    * - cal_fsm (logic)
      - synchronisers, window timer, edge counter, sequential divider and the
@@ -169,10 +169,13 @@ by more than 8, or when a scale overflows or lies outside 12 to 40. Any low
 level of en aborts a calibration, which starts again at the next rise of en.
 
 The scale at any other channel is the quadratic through the three calibrated
-scales. A channel change is synchronised into the ckv domain, and the
-mapper receives the new scale, its 16 thresholds and its centre as one set
-within 1 us. The modulation code counts fine units about the centre, half
-of 15 x scale + 64 units, and codes beyond either end saturate.
+scales. A channel change is synchronised into the reference domain, where
+the logic forms the new scale, its 16 thresholds and its centre, and the
+mapper receives them as one set within 1 us. The modulation code counts fine
+units about the centre, half of 15 x scale + 64 units, and codes beyond
+either end saturate. The bank lines follow mod by eight ckv periods. While a
+new set arrives they hold for up to three periods, so that no code is mapped
+by part of one set and part of the other.
 
 5. Results
 ==========

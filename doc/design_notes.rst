@@ -488,3 +488,89 @@ The curvature coefficient of scale(ch) is multiplied by up to 1953 at
 channel 63, so at 2^-20 its rounding alone reached about 8e-5 of the scale.
 The engine's words are Q10.30, added in four 10-bit parts, which leaves
 about 1e-6.
+
+6.14 Logic timing at the slow library corner
+--------------------------------------------
+
+The routed logic missed by -11.2 ns at the slow corner (ss, -40 C, 1.60 V).
+There a simple gate takes about 0.4 ns and a maj3 or an or3_1 about 1 ns,
+and ckv leaves about 1.5 ns of logic between registers. Four parts missed:
+the scale(ch) engine's 10-bit adder parts on ckv (note 6.8), the mapper's
+13-bit subtractions (-8.3 ns), the window counter's 10-bit half, and the
+enable of the mapper's 221 threshold registers (-2.2 ns). The fixes:
+
+* The engine runs on the reference: two bits of ch a period in each
+  product, four thresholds side by side, so the set is handed over 12
+  reference periods after the engine starts, within the microsecond that
+  the logic bench allows a channel change.
+* The window counter counts in 4-bit digits that take their carries one
+  period late, and it is never cleared; the reference takes the difference
+  of its readings before and after a window.
+* The mapper is pipelined over eight stages of about three gates. After
+  mod's register, the first stage compares in parts of 3, 3 and 4 bits, the
+  last from two 2-bit parts. The second joins the parts and sums the low six
+  bits of offset minus mod in halves of three bits, the high half for
+  either carry. The third forms the low half's carry, picks the high half
+  by it and takes the fine count at the thermometer's edge within pairs of
+  thresholds. The fourth decodes each pair, the fifth and sixth join the
+  pairs in twos and then in fours, and the last drives the lines.
+* The comparison takes ten bits, because the scales that the calibration
+  accepts (12 to 40) and the quadratic between them (8.6 to 43.3) keep
+  every offset within 360 of zero. The mapper's testbench puts offsets at
+  511 and -512 and passes, and a copy of it with 512 and -513 counted 462
+  mismatches.
+* Four copies of mod's low bits, each taken from a different signal so that
+  synthesis keeps them apart, share the 16 subtractors.
+* The mapper reads the threshold set from the reference's registers, which
+  change it whole on one edge (note 6.16), so no enable drives 221
+  registers.
+* Synthesis maps against the slow library rather than the typical one,
+  maj3 cells are not used, and mod's registers and the first stage have no
+  reset, which leaves them faster.
+* Repair after the clock tree may change a gate's drive strength (the
+  platform allows only cells of the same footprint) and aims 0.1 ns past
+  zero.
+* Placement runs at 0.65 density. At 0.55 the same logic missed by 0.29 ns,
+  through wires of 30 to 40 fF between the mapper's stages; at 0.65 its
+  worst slack was +0.025 ns (a flow run outside CI, at the fast corner's
+  hold).
+
+6.15 Mapper latency in the whole-circuit bench
+----------------------------------------------
+
+With eight stages the bank lines follow mod by eight ckv periods instead of
+three, about 28 ns at channel 63 instead of 10 ns, and the pipeline fills by
+the tenth ckv edge after reset, about 36 ns. The dco bench's phases and
+measuring windows moved 18 ns later and its run grew from 136 to 154 ns.
+Each modulation step stays where it was, 18 ns ahead of its phase, so the
+lines change as the phase begins.
+
+6.16 Threshold set on the move
+------------------------------
+
+Loading the set into the mapper's own registers needs an enable on all 221
+of them, which missed by 0.5 ns at the slow corner even in two halves a
+period apart, and halves loaded apart map one code from parts of two sets.
+The reference now changes the whole set and the toggle on one edge, and the
+mapper's first two stages read the set as it stands. Held to one ckv period,
+those paths still missed by 0.12 ns after routing, since the set's registers
+sit with the reference's logic. They are held to two periods instead, so the
+first two ckv edges after a change can catch the set on the move, spoiling
+the comparisons of two samples and the subtractions of the two before them,
+three samples in all. The toggle's own path stays at one period, so it
+crosses in one or two periods, and when it is seen the samples entering
+stages 2 to 5 are marked, which takes in all three either way; stage 6 keeps
+its last word in place of a marked sample, so the lines hold for up to four
+periods. The mapper's testbench moves a third of a set before a ckv edge, a
+third after it and the rest after the next, with the toggle caught at the
+first edge or the next. As built it counts no mixed output; without the
+hold it counts 393, with no mark at stage 2 83, and with none at stage 5
+248.
+
+6.17 Calibration override of whole banks
+----------------------------------------
+
+The calibration only ever empties or fills a bank, and a general unit count
+under the override would need its own select path in the mapper's third
+stage. The override now carries one bit a bank, and the mapper sets the
+coarse lines and the fine range's end flags from them.

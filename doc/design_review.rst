@@ -268,14 +268,16 @@ runs every case at the model parameters of tt, ss_cold and ff_hot.
        asynchronous to ckv, and the recompute does not fit one 340 MHz
        stage.
      - serious
-     - ch is synchronised twice and taken after four equal samples. A
-       multi-cycle engine on ckv recomputes scale(ch), the 16 thresholds
-       and the centre, and hands them to the mapper as one set.
+     - ch is synchronised twice into the reference domain and taken after
+       two equal reads. An engine on the reference recomputes scale(ch),
+       the 16 thresholds and the centre in 12 periods and hands them to
+       the mapper as one set, whose lines hold while the set arrives
+       (design notes 6.14 and 6.16).
      - ``logic_bench``: calibration at channel 0, moves to 63 and back,
        a channel change between two ckv samples (0 failures at every
-       corner's parameters, CI run of commit 5ba35a6). ``flow_slack`` is
-       missed: -11.2 ns at the slow corner in the engine's adder, open in
-       ``signoff/pending``
+       corner's parameters, CI run of commit CIREF). The mapper's
+       testbench: a set on the move (no mixed output). ``flow_slack``
+       (CI run of commit CIREF)
    * - W3
      - A gain error taken from whole-bank spans reads 2.6 to 3.8% off, and
        the calibration channels test nothing.

@@ -22,6 +22,12 @@ export SYNTH_HDL_FRONTEND = slang
 # faster at the slow corner than the platform's full-adder cells.
 export ADDER_MAP_FILE =
 
+# Synthesis maps against the slow library (flow/run.sh passes it as
+# LIB_FILES), where the timing is tight. Against the typical one, ABC chose
+# ripple carries and chains of maj3 cells, which took about 1 ns each at the
+# slow corner. The flow's ABC script has no delay target, so the period
+# itself does not steer it.
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
@@ -42,9 +48,12 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # With a 1 um margin, met3 pins on the die edge came within spacing of the
 # power grid's via stacks, which detailed routing cannot clear.
+# Placement at 0.65 density keeps the mapper's stages closer together: at
+# 0.55 the same logic missed by 0.29 ns at the slow corner through wires of
+# 30 to 40 fF between its stages, and at 0.65 it met.
 export CORE_UTILIZATION = 35
 export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.65
 
 # A site of padding each side keeps neighbouring cells' pins apart.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
@@ -56,12 +65,21 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__a221oi_1 \
   sky130_fd_sc_hd__a221o_1 sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__o221ai_1 \
   sky130_fd_sc_hd__o311ai_0
 
+# Mapped against the typical library, ABC chained three maj3 cells through
+# each 4-bit comparison of the mapper's first stage. At the slow corner each
+# took 0.93 to 1.05 ns, against 0.3 to 0.5 ns for the and-or gates that take
+# their place.
+export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
+
 # ----------------------------------------------------------------------------
 # Clock tree and repair
 # ----------------------------------------------------------------------------
 
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT)/flow/post_cts.tcl
+
+# Repair aims 0.1 ns past zero, which routing then takes up in part.
+export SETUP_SLACK_MARGIN     = 0.1
 
 # ----------------------------------------------------------------------------
 # Routing

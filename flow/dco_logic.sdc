@@ -91,13 +91,24 @@ set_false_path -hold -from $asynchronous
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
-# Every path between ckv and ref ends on a synchroniser's first stage or on a
-# register that a synchronised toggle enables two or more periods later. The
-# data path is held to one ckv period, so a bundle always lands before its
-# toggle is seen. Hold is not checked, because a bundle is held stable from
-# well before its toggle until the toggle comes back.
+# Every path between ckv and ref ends on a synchroniser's first stage, on a
+# register that a synchronised toggle enables two or more periods later, on
+# the reference's copy of the window count, which is read only once the
+# synchronised gate shows the counter stopped, or on the mapper's first two
+# stages, which read the threshold set as it stands. The data path is held to
+# one ckv period, so a bundle always lands before its toggle is seen. Hold is
+# not checked, because a bundle or set is held stable from well before its
+# toggle until the toggle comes back, and the count from the gate's close
+# until it opens again.
 
 set_max_delay $ckv_period -ignore_clock_latency -from [get_clocks ref] -to [get_clocks ckv]
 set_max_delay $ckv_period -ignore_clock_latency -from [get_clocks ckv] -to [get_clocks ref]
 set_false_path -hold -from [get_clocks ref] -to [get_clocks ckv]
 set_false_path -hold -from [get_clocks ckv] -to [get_clocks ref]
+
+# The threshold set reaches the mapper's first two stages within two ckv
+# periods: the mapper marks every sample that the first two ckv edges after a
+# change can spoil, once the set's toggle, held to one period above, has
+# crossed, and keeps its last output in their place (mod_mapper.sv).
+set_max_delay [expr {2 * $ckv_period}] -ignore_clock_latency \
+  -from [get_cells {calibration.set_offset*}] -to [get_clocks ckv]

@@ -28,7 +28,12 @@ mkdir -p "$work"
 # The flow gets two threads, because it runs beside the simulations.
 export NUM_CORES=2
 export FLOW_FIGURES="$work/figures.txt"
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$work")
+# Synthesis maps against the slow library, which the platform's setting of
+# LIB_FILES would otherwise fix at typical; place, route and timing read the
+# corners' own libraries.
+slow_lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"
+[ -f "$slow_lib" ] || fail "no slow library at $slow_lib"
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$work" LIB_FILES="$slow_lib")
 
 # ----------------------------------------------------------------------------
 # Synthesis to detailed routing, then extraction and timing

@@ -16,8 +16,8 @@ module cal_fsm #(
     input  logic [5:0]        ch_user,
     output logic [5:0]        ch,
     output logic              cal_override,
-    output logic [3:0]        cal_coarse,
-    output logic [6:0]        cal_fine,
+    output logic              cal_coarse_full,
+    output logic              cal_fine_full,
     output logic [16:0][12:0] set_offset,
     output logic              set_toggle,
     input  logic              set_seen,
@@ -45,9 +45,20 @@ module cal_fsm #(
   localparam int COUNT_BITS  = 19;
   localparam int LINEAR_BITS = 32;      // Q1.30 with sign
   localparam int CURVE_BITS  = 27;      // Q0.30 with sign, |curve| < 0.03
-  localparam int BUNDLE_BITS = 1 + 4 + 7 + 22 + LINEAR_BITS + CURVE_BITS;
+  localparam int OVERRIDE_BITS = 3;       // override, coarse bank full, fine bank full
 
   localparam logic [21:0] DEFAULT_WIDE = 22'(DEFAULT_SCALE) << (FRACTION - 6);
+
+  // threshold set of the default scale, Q6.6, as the mapper reads it:
+  // offset[k] = centre - round(k scale), offset[16] = offset[15] - 64
+  function automatic logic [16:0][12:0] default_set(int scale);
+    logic [16:0][12:0] set;
+    int centre;
+    centre = (15 * scale + 64 * 64 + 64) / 128;
+    for (int k = 0; k < 16; k++) set[k] = 13'(centre - (k * scale + 32) / 64);
+    set[16] = 13'(centre - (15 * scale + 32) / 64 - 64);
+    return set;
+  endfunction
 
   // sequence states
   localparam logic [3:0] IDLE     = 4'd0,
@@ -72,22 +83,24 @@ module cal_fsm #(
 
   logic                   gate;             // reference: window open
   logic [1:0]             gate_sync;        // ckv
-  logic                   gate_prev;        // ckv
-  logic [1:0]             gate_back_sync;   // reference
+  logic                   counting;         // ckv
+  logic [2:0]             gate_back_sync;   // reference
   logic                   gate_back;
   logic [COUNT_BITS-1:0]  count_ckv;        // ckv, read by the reference once stopped
-  logic [9:0]             count_low;        // ckv
-  logic [8:0]             count_high;       // ckv
-  logic                   count_carry;      // ckv
-  logic [4:0]             beat;             // ckv
+  logic [COUNT_BITS-1:0]  count_read;       // reference: count_ckv, taken every period
+  logic [COUNT_BITS-1:0]  count_start;      // reference: count_read as a window opens
+  logic [COUNT_BITS-1:0]  count_window;     // reference
+  logic [15:0]            beat;             // ckv, twisted ring
 
-  logic [BUNDLE_BITS-1:0] bundle_want;      // reference
-  logic [BUNDLE_BITS-1:0] bundle_held;      // reference, read by ckv after the toggle
-  logic                   bundle_request;   // reference
-  logic [1:0]             request_sync;     // ckv
-  logic                   bundle_ack;       // ckv
-  logic [1:0]             ack_sync;         // reference
-  logic                   applied;
+  logic [OVERRIDE_BITS-1:0] bundle_want;    // reference
+  logic [OVERRIDE_BITS-1:0] bundle_held;    // reference, read by ckv after the toggle
+  logic                     bundle_request; // reference
+  logic [1:0]               request_sync;   // ckv
+  logic                     request_seen;   // ckv
+  logic                     bundle_take;    // ckv
+  logic                     bundle_ack;     // ckv
+  logic [1:0]               ack_sync;       // reference
+  logic                     applied;
 
   // --------------------------------------------------------------------------
   // Reference domain: synchronisers
@@ -116,8 +129,9 @@ module cal_fsm #(
   // --------------------------------------------------------------------------
   // Reference domain: ckv activity
   // --------------------------------------------------------------------------
-  // Bit 4 of a free-running ckv counter holds each level for 16 ckv periods,
-  // longer than a reference period at 340 MHz, so no level is missed.
+  // Each bit of a free-running twisted ring of 16 ckv registers holds each
+  // level for 16 ckv periods, longer than a reference period at 340 MHz, so
+  // no level is missed.
 
   logic [2:0] beat_sync;
   logic [3:0] quiet;
@@ -133,7 +147,7 @@ module cal_fsm #(
       quiet      <= 4'(QUIET_LIMIT);
       beats_seen <= '0;
     end else begin
-      beat_sync <= {beat_sync[1:0], beat[4]};
+      beat_sync <= {beat_sync[1:0], beat[15]};
       if (beat_sync[2] != beat_sync[1]) quiet <= '0;
       else if (!dead)                   quiet <= quiet + 4'd1;
 
@@ -244,9 +258,10 @@ module cal_fsm #(
   logic [5:0]                    point_channel;
   logic [2:0]                    window;        // 0 discarded, then Na, Nb, Nc, Na
   logic [16:0]                   timer;
-  logic [21:0]                   base_wide;     // channel 0 scale, Q6.16, for the ckv side
+  logic [21:0]                   base_wide;     // channel 0 scale, Q6.16, for the engine
   logic signed [LINEAR_BITS-1:0] linear;
   logic signed [CURVE_BITS-1:0]  curve;
+  logic                          scales_version; // flips whenever the three above change
 
   always_comb begin
     case (point)
@@ -256,8 +271,13 @@ module cal_fsm #(
     endcase
   end
 
-  assign ch        = active ? point_channel : ch_user;
-  assign gate_back = gate_back_sync[1];
+  assign ch           = active ? point_channel : ch_user;
+  // The gate reads shut one period after its synchroniser gives it, so the
+  // count taken in that period was stable: the counter stops and its carries
+  // settle within a few ckv periods of the gate's close. count_read may catch
+  // a moving count while a window is open, and no one reads it then.
+  assign gate_back    = gate_back_sync[2] | gate_back_sync[1];
+  assign count_window = count_read - count_start;
 
   function automatic logic [11:0] rounded(input logic [21:0] wide);
     logic [22:0] sum;
@@ -278,6 +298,8 @@ module cal_fsm #(
     active     <= 1'b0;
     gate       <= 1'b0;
     state      <= IDLE;
+    // the engine follows any change of the three words above
+    scales_version <= ~scales_version;
   endtask
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin
@@ -290,6 +312,8 @@ module cal_fsm #(
       timer          <= '0;
       gate           <= 1'b0;
       gate_back_sync <= '0;
+      count_read     <= '0;
+      count_start    <= '0;
       na_first       <= '0;
       nb             <= '0;
       nc             <= '0;
@@ -300,6 +324,7 @@ module cal_fsm #(
       base_wide      <= DEFAULT_WIDE;
       linear         <= '0;
       curve          <= '0;
+      scales_version <= 1'b0;
       mul_step       <= '0;
       mul_left       <= '0;
       mul_x          <= '0;
@@ -318,7 +343,8 @@ module cal_fsm #(
       scale_high     <= 12'(DEFAULT_SCALE);
       scale_mid      <= 12'(DEFAULT_SCALE);
     end else begin
-      gate_back_sync <= {gate_back_sync[0], gate_sync[1]};
+      gate_back_sync <= {gate_back_sync[1:0], gate_sync[1]};
+      count_read     <= count_ckv;
 
       if (start_rise) begin
         request   <= 1'b1;
@@ -363,9 +389,10 @@ module cal_fsm #(
             if (!applied || gate_back) begin
               timer <= 17'(GUARD);
             end else if (timer == 0) begin
-              gate  <= 1'b1;
-              timer <= 17'(WINDOW - 1);
-              state <= OPEN;
+              gate        <= 1'b1;
+              count_start <= count_read;
+              timer       <= 17'(WINDOW - 1);
+              state       <= OPEN;
             end else begin
               timer <= timer - 17'd1;
             end
@@ -380,14 +407,15 @@ module cal_fsm #(
             end
           end
 
-          // once the gate is seen shut here, the ckv count has stopped
+          // once the gate is seen shut here, the ckv count has stopped and
+          // its carries have settled
           CLOSE: begin
             if (!gate_back) begin
               case (window)
-                3'd1:    na_first  <= count_ckv;
-                3'd2:    nb        <= count_ckv;
-                3'd3:    nc        <= count_ckv;
-                3'd4:    na_second <= count_ckv;
+                3'd1:    na_first  <= count_window;
+                3'd2:    nb        <= count_window;
+                3'd3:    nc        <= count_window;
+                3'd4:    na_second <= count_window;
                 default: ;
               endcase
               timer <= 17'(GUARD);
@@ -487,6 +515,7 @@ module cal_fsm #(
             curve      <= curve_next;
             linear     <= linear_next;
             base_wide  <= scale_point[0];
+            scales_version <= ~scales_version;
             scale_high <= rounded(scale_point[0]);
             scale_mid  <= rounded(scale_point[1]);
             scale_low  <= rounded(scale_point[2]);
@@ -504,25 +533,19 @@ module cal_fsm #(
   end
 
   // --------------------------------------------------------------------------
-  // Reference domain: bundle to ckv
+  // Reference domain: override bundle to ckv
   // --------------------------------------------------------------------------
   // Hold then sample: the held bundle changes only when the last toggle has
   // come back, and the ckv side reads it only after the toggle has crossed.
 
-  logic [3:0] want_coarse;
-  logic [6:0] want_fine;
-
-  always_comb begin
-    want_coarse = (active && window == 3'd2) ? 4'd15 : 4'd0;
-    want_fine   = (active && window == 3'd3) ? 7'd64 : 7'd0;
-    bundle_want = {active, want_coarse, want_fine, base_wide, linear, curve};
-  end
+  // Nb is counted with the coarse bank full, Nc with the fine bank full.
+  assign bundle_want = {active, active && window == 3'd2, active && window == 3'd3};
 
   assign applied = bundle_held == bundle_want && bundle_request == ack_sync[1];
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      bundle_held    <= {1'b0, 4'd0, 7'd0, DEFAULT_WIDE, LINEAR_BITS'(0), CURVE_BITS'(0)};
+      bundle_held    <= '0;
       bundle_request <= 1'b0;
       ack_sync       <= '0;
     end else begin
@@ -535,225 +558,210 @@ module cal_fsm #(
   end
 
   // --------------------------------------------------------------------------
-  // ckv domain
+  // Reference domain: scale(ch), thresholds and centre
   // --------------------------------------------------------------------------
-  // Every ckv register sits in one always_ff, because each process woken at
-  // 300 MHz costs the event-driven testbench more than its logic does.
-
-  localparam int WORD  = 40;
-  localparam int PART  = 10;
-  localparam int PARTS = WORD / PART;
-
-  logic [21:0]                   base_ckv;
-  logic signed [LINEAR_BITS-1:0] linear_ckv;
-  logic signed [CURVE_BITS-1:0]  curve_ckv;
-  logic                          scales_new;
-  logic                          bundle_arrived;
-
-  assign bundle_arrived = request_sync[1] != bundle_ack;
-  assign count_ckv      = {count_high, count_low};
-
-  // channel: each bit crosses on its own, so a code is taken only after it
-  // has read the same for four ckv periods
-  logic [1:0][5:0] ch_sync;
-  logic [5:0]      ch_last, ch_taken, channel_used;
-  logic [1:0]      ch_steady;
-
-  // scale(ch), thresholds and centre, in Q10.30 words added in four parts on
-  // successive cycles to keep every carry chain at 10 bits for 340 MHz
+  // Each bit of ch_user crosses on its own, so a code is taken only after it
+  // has read the same for two reference periods. Then, in Q10.30 words of
+  // 40 bits:
   //   inner        = linear + ch x curve
   //   scale(ch)    = scale_0 + ch x inner, kept as Q10.20
   //   centre       = floor((15 scale(ch) + 65) / 2)
   //   threshold[k] = floor(k scale(ch) + 1/2)
   //   offset[k]    = centre - threshold[k], offset[16] = offset[15] - 64
-  // Past the interpolation the lowest part of both words is zero, so those
-  // sums start at the second part and take three cycles.
-  typedef enum logic [3:0] {
-    E_IDLE, E_INNER, E_NEST, E_OUTER, E_KEEP, E_TIMES_15, E_CENTRE, E_HALF,
-    E_THRESHOLDS, E_HAND
+  // Each product takes two bits of ch a period, and four thresholds are
+  // formed side by side, so the set is handed over 12 periods after the
+  // engine starts. The engine runs on the reference, whose 38 ns period holds
+  // a 40-bit sum of three words at the slow corner. The set is formed in
+  // set_work and handed over whole, with the toggle, into set_offset, which
+  // the mapper reads as it stands.
+
+  typedef enum logic [2:0] {
+    E_IDLE, E_INNER, E_OUTER, E_PREPARE, E_THRESHOLDS, E_HAND
   } engine_t;
 
-  engine_t                  engine;
-  logic [WORD-1:0]          acc, addend, shift;
-  logic [29:0]              scale_channel;
-  logic                     adding, wide, carry, carry_in, first, last;
-  logic [1:0]               phase;                 // part of the word being added
-  logic [3:0]               step;
-  logic [2:0]               step_bit;
-  logic [8:0]               centre;
-  logic [PARTS-1:0][PART:0] part_sum;
-  logic                     engine_start;
+  localparam int WORD = 40;
 
-  assign step_bit     = step[2:0];
-  assign wide         = engine == E_INNER || engine == E_OUTER;
-  assign first        = phase == (wide ? 2'd0 : 2'd1);
-  assign last         = phase == 2'(PARTS - 1);
-  assign engine_start = engine == E_IDLE && set_toggle == set_seen &&
-                        (scales_new || ch_taken != channel_used);
+  logic [1:0][5:0]  ch_sync;
+  logic [5:0]       ch_last, ch_taken, channel_used;
+  logic             ch_steady;
+  logic [1:0]       seen_sync;
 
-  always_comb begin
-    adding   = 1'b1;
-    carry_in = 1'b0;
-    case (engine)
-      E_INNER, E_OUTER: addend = channel_used[step_bit] ? shift : '0;
-      E_TIMES_15:       begin addend = {~scale_channel, 10'd0}; carry_in = 1'b1; end
-      E_CENTRE:         addend = WORD'(65) << 30;
-      E_THRESHOLDS:     addend = {scale_channel, 10'd0};
-      default:          begin addend = '0; adding = 1'b0; end
-    endcase
-  end
+  engine_t          engine;
+  logic [WORD-1:0]  acc, shift, product_sum;
+  logic [1:0]       step, digit;
+  logic [29:0]      scale_channel;
+  logic [8:0]       centre;
+  logic [WORD-1:0]  lane [4];
+  logic [WORD-1:0]  scale_word, scale_four, half;
+  logic [WORD+3:0]  fifteen;
+  logic [15:0][12:0] set_work;
+  logic             version_used;
+  logic             engine_start;
 
-  always_comb begin
-    for (int p = 0; p < PARTS; p++)
-      part_sum[p] = {1'b0, acc[p*PART +: PART]} + {1'b0, addend[p*PART +: PART]} +
-                    {{PART{1'b0}}, first ? carry_in : carry};
-  end
+  assign digit        = channel_used[2*step +: 2];
+  assign product_sum  = acc + (digit[0] ? shift : '0) + (digit[1] ? {shift[WORD-2:0], 1'b0} : '0);
+  assign scale_word   = {scale_channel, 10'd0};
+  assign scale_four   = {scale_channel[27:0], 12'd0};
+  assign half         = WORD'(1) << 29;
+  assign fifteen      = {scale_word, 4'd0} - {4'd0, scale_word} + ((WORD + 4)'(65) << 30);
+  assign engine_start = engine == E_IDLE && set_toggle == seen_sync[1] &&
+                        (scales_version != version_used || ch_taken != channel_used);
 
-  always_ff @(posedge ckv or negedge ckv_rst_n) begin
-    if (!ckv_rst_n) begin
-      gate_sync     <= '0;
-      gate_prev     <= 1'b0;
-      count_low     <= '0;
-      count_high    <= '0;
-      count_carry   <= 1'b0;
-      beat          <= '0;
-      request_sync  <= '0;
-      bundle_ack    <= 1'b0;
-      cal_override  <= 1'b0;
-      cal_coarse    <= '0;
-      cal_fine      <= '0;
-      base_ckv      <= DEFAULT_WIDE;
-      linear_ckv    <= '0;
-      curve_ckv     <= '0;
-      scales_new    <= 1'b0;
+  always_ff @(posedge refclk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       ch_sync       <= '0;
       ch_last       <= '0;
-      ch_steady     <= '0;
+      ch_steady     <= 1'b0;
       ch_taken      <= '0;
+      seen_sync     <= '0;
       engine        <= E_IDLE;
       acc           <= '0;
       shift         <= '0;
-      scale_channel <= {4'd0, DEFAULT_WIDE, 4'd0};
-      phase         <= '0;
-      carry         <= 1'b0;
       step          <= '0;
+      scale_channel <= {4'd0, DEFAULT_WIDE, 4'd0};
       centre        <= '0;
+      for (int j = 0; j < 4; j++) lane[j] <= '0;
+      version_used  <= 1'b0;
       channel_used  <= '0;
-      set_offset    <= '0;
+      set_work      <= '0;
+      set_offset    <= default_set(DEFAULT_SCALE);
       set_toggle    <= 1'b0;
     end else begin
-
-      // window counter and activity beat
-      // The high part takes the carry one period late, which the count has
-      // long absorbed when the reference domain reads it.
-      gate_sync   <= {gate_sync[0], gate};
-      gate_prev   <= gate_sync[1];
-      count_carry <= 1'b0;
-      if (gate_sync[1] && !gate_prev) begin
-        count_low  <= 10'd1;
-        count_high <= '0;
-      end else begin
-        if (gate_sync[1]) begin
-          count_low   <= count_low + 10'd1;
-          count_carry <= &count_low;
-        end
-        if (count_carry) count_high <= count_high + 9'd1;
-      end
-      beat <= beat + 5'd1;
-
-      // bundle from the reference domain
-      request_sync <= {request_sync[0], bundle_request};
-      if (bundle_arrived) begin
-        bundle_ack <= request_sync[1];
-        {cal_override, cal_coarse, cal_fine, base_ckv, linear_ckv, curve_ckv} <= bundle_held;
-        scales_new <= 1'b1;
-      end else if (engine_start) begin
-        scales_new <= 1'b0;
-      end
-
       // channel
       ch_sync <= {ch_sync[0], ch_user};
       ch_last <= ch_sync[1];
-      if (ch_sync[1] != ch_last)  ch_steady <= '0;
-      else if (ch_steady != 2'd3) ch_steady <= ch_steady + 2'd1;
-      else                        ch_taken  <= ch_last;
+      if (ch_sync[1] != ch_last) ch_steady <= 1'b0;
+      else if (!ch_steady)       ch_steady <= 1'b1;
+      else                       ch_taken  <= ch_last;
 
-      // engine
-      if (adding) begin
-        phase <= last ? (wide ? 2'd0 : 2'd1) : phase + 2'd1;
-        case (phase)
-          2'd0:    {carry, acc[9:0]}   <= part_sum[0];
-          2'd1:    {carry, acc[19:10]} <= part_sum[1];
-          2'd2:    {carry, acc[29:20]} <= part_sum[2];
-          default: acc[39:30]          <= part_sum[3][PART-1:0];
-        endcase
-      end
+      seen_sync <= {seen_sync[0], set_seen};
 
       case (engine)
 
         E_IDLE: begin
           if (engine_start) begin
             channel_used <= ch_taken;
-            acc          <= {{(WORD - LINEAR_BITS){linear_ckv[LINEAR_BITS-1]}}, linear_ckv};
-            shift        <= {{(WORD - CURVE_BITS){curve_ckv[CURVE_BITS-1]}}, curve_ckv};
-            phase        <= '0;
+            version_used <= scales_version;
+            acc          <= {{(WORD - LINEAR_BITS){linear[LINEAR_BITS-1]}}, linear};
+            shift        <= {{(WORD - CURVE_BITS){curve[CURVE_BITS-1]}}, curve};
             step         <= '0;
             engine       <= E_INNER;
           end
         end
 
-        E_INNER, E_OUTER: begin
-          if (last) begin
-            shift <= shift << 1;
-            step  <= step + 4'd1;
-            if (step == 4'd5 && engine == E_INNER) engine <= E_NEST;
-            if (step == 4'd5 && engine == E_OUTER) engine <= E_KEEP;
+        E_INNER: begin
+          step <= step + 2'd1;
+          if (step == 2'd2) begin
+            acc    <= {4'd0, base_wide, 14'd0};
+            shift  <= product_sum;
+            step   <= '0;
+            engine <= E_OUTER;
+          end else begin
+            acc   <= product_sum;
+            shift <= shift << 2;
           end
         end
 
-        E_NEST: begin
-          shift  <= acc;
-          acc    <= {4'd0, base_ckv, 14'd0};
-          step   <= '0;
-          engine <= E_OUTER;
+        E_OUTER: begin
+          acc   <= product_sum;
+          shift <= shift << 2;
+          step  <= step + 2'd1;
+          if (step == 2'd2) begin
+            scale_channel <= product_sum[WORD-1:10];
+            engine        <= E_PREPARE;
+          end
         end
 
-        // 16 scale(ch), from the kept Q10.20 word
-        E_KEEP: begin
-          scale_channel <= acc[39:10];
-          acc           <= {acc[35:10], 14'd0};
-          phase         <= 2'd1;
-          engine        <= E_TIMES_15;
-        end
-
-        E_TIMES_15: if (last) engine <= E_CENTRE;
-
-        E_CENTRE: if (last) engine <= E_HALF;
-
-        E_HALF: begin
-          centre <= acc[39:31];
-          acc    <= WORD'(1) << 29;
-          step   <= '0;
-          engine <= E_THRESHOLDS;
+        // lane j starts at j scale(ch) + 1/2 and steps by 4 scale(ch)
+        E_PREPARE: begin
+          centre  <= fifteen[39:31];
+          lane[0] <= half;
+          lane[1] <= scale_word + half;
+          lane[2] <= (scale_word << 1) + half;
+          lane[3] <= scale_word + (scale_word << 1) + half;
+          step    <= '0;
+          engine  <= E_THRESHOLDS;
         end
 
         E_THRESHOLDS: begin
-          if (first) set_offset[step] <= 13'(centre) - 13'(acc[39:30]);
-          if (last) begin
-            step <= step + 4'd1;
-            if (step == 4'd15) engine <= E_HAND;
+          for (int j = 0; j < 4; j++) begin
+            set_work[4*step+j] <= 13'(centre) - 13'(lane[j][WORD-1:30]);
+            lane[j]              <= lane[j] + scale_four;
           end
+          step <= step + 2'd1;
+          if (step == 2'd3) engine <= E_HAND;
         end
 
-        // top of the fine range above the last coarse threshold
+        // the whole set and the toggle on one edge; the top of the fine
+        // range lies 64 units above the last coarse threshold
         E_HAND: begin
-          set_offset[16] <= set_offset[15] - 13'd64;
-          set_toggle     <= ~set_toggle;
-          engine         <= E_IDLE;
+          set_offset <= {set_work[15] - 13'd64, set_work};
+          set_toggle <= ~set_toggle;
+          engine     <= E_IDLE;
         end
 
         default: engine <= E_IDLE;
       endcase
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // ckv domain
+  // --------------------------------------------------------------------------
+  // Every ckv register sits in one always_ff, because each process woken at
+  // 300 MHz costs the event-driven testbench more than its logic does. The
+  // window counter is never cleared: the reference domain takes the
+  // difference of its readings. It counts in 4-bit digits, each taking its
+  // carry one period late, which keeps every path at a few gates for
+  // 340 MHz at the slow corner. The carries settle within five periods of
+  // the gate's close, long before the reference sees it shut.
+
+  logic [4:0][3:0] count_digit, count_digit_next;
+  logic [3:0]      count_carry, count_carry_next;
+  logic [4:0]      count_step;
+
+  // digit i steps on the carry of digit i - 1, registered
+  assign count_step = {count_carry, counting};
+  for (genvar i = 0; i < 5; i++) begin : digits
+    assign count_digit_next[i] = count_digit[i] + {3'd0, count_step[i]};
+    if (i < 4) begin : carry
+      assign count_carry_next[i] = count_step[i] & (count_digit[i] == 4'hf);
+    end
+  end
+
+  assign count_ckv = COUNT_BITS'(count_digit);
+
+  always_ff @(posedge ckv or negedge ckv_rst_n) begin
+    if (!ckv_rst_n) begin
+      gate_sync       <= '0;
+      counting        <= 1'b0;
+      count_digit     <= '0;
+      count_carry     <= '0;
+      beat            <= '0;
+      request_sync    <= '0;
+      request_seen    <= 1'b0;
+      bundle_take     <= 1'b0;
+      bundle_ack      <= 1'b0;
+      cal_override    <= 1'b0;
+      cal_coarse_full <= 1'b0;
+      cal_fine_full   <= 1'b0;
+    end else begin
+      // window counter and activity beat
+      gate_sync   <= {gate_sync[0], gate};
+      counting    <= gate_sync[1];
+      count_digit <= count_digit_next;
+      count_carry <= count_carry_next;
+      beat        <= {beat[14:0], ~beat[15]};
+
+      // override bundle from the reference domain: the toggle is seen, then
+      // taken from a register of its own, then answered
+      request_sync <= {request_sync[0], bundle_request};
+      request_seen <= request_sync[1];
+      bundle_take  <= request_sync[1] != request_seen;
+      if (bundle_take) begin
+        bundle_ack <= request_seen;
+        {cal_override, cal_coarse_full, cal_fine_full} <= bundle_held;
+      end
     end
   end
 

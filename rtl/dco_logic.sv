@@ -46,22 +46,20 @@ module dco_logic (
   // Blocks
   // --------------------------------------------------------------------------
 
-  logic              cal_override;
-  logic        [3:0] cal_coarse;
-  logic        [6:0] cal_fine;
+  logic              cal_override, cal_coarse_full, cal_fine_full;
   logic [16:0][12:0] set_offset;
   logic              set_toggle, set_seen;
 
   cal_fsm #(.DEFAULT_SCALE(DEFAULT_SCALE)) calibration (
       .refclk, .ckv, .ref_rst_n(ref_reset[1]), .ckv_rst_n(ckv_reset[1]),
-      .en, .cal_start, .ch_user, .ch, .cal_override, .cal_coarse, .cal_fine,
+      .en, .cal_start, .ch_user, .ch, .cal_override, .cal_coarse_full, .cal_fine_full,
       .set_offset, .set_toggle, .set_seen, .cal_done, .cal_error, .scale_low,
       .scale_high, .scale_mid
   );
 
-  mod_mapper #(.DEFAULT_SCALE(DEFAULT_SCALE)) mapper (
+  mod_mapper mapper (
       .clk(ckv), .rst_n(ckv_reset[1]), .mod, .set_offset, .set_toggle, .set_seen,
-      .cal_override, .cal_coarse, .cal_fine, .ct, .ft
+      .cal_override, .cal_coarse_full, .cal_fine_full, .ct, .ft
   );
 
 endmodule

@@ -9,7 +9,7 @@ module cal_tb;
   localparam real REF_HALF_PS = 1.0e12 / 26.0e6 / 2.0;
   localparam real SCALE_ONE   = 1048576.0;   // Q10.20
   localparam int  SETTLE_PS   = 2_000_000;   // channel change to a new set
-  localparam int  CODE_CYCLES = 6;           // mapper pipeline and one half period
+  localparam int  CODE_CYCLES = 11;          // mapper pipeline of eight periods, and three more
 
   logic              refclk = 1'b0;
   logic              rst_n = 1'b1;

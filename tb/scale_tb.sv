@@ -25,8 +25,8 @@ module scale_tb;
   logic              set_toggle;
   logic              cal_done, cal_error;
   logic              cal_override;
-  logic [3:0]        cal_coarse;
-  logic [6:0]        cal_fine;
+  logic              cal_coarse_full;
+  logic              cal_fine_full;
   logic [5:0]        ch;
   logic [11:0]       scale_low, scale_high, scale_mid;
 
@@ -36,7 +36,7 @@ module scale_tb;
   // the set is taken at once, so that every channel change starts the engine
   cal_fsm calibration (
       .refclk, .ckv, .ref_rst_n(rst_n), .ckv_rst_n(rst_n), .en(1'b1),
-      .cal_start(1'b0), .ch_user, .ch, .cal_override, .cal_coarse, .cal_fine,
+      .cal_start(1'b0), .ch_user, .ch, .cal_override, .cal_coarse_full, .cal_fine_full,
       .set_offset, .set_toggle, .set_seen(set_toggle), .cal_done, .cal_error,
       .scale_low, .scale_high, .scale_mid
   );

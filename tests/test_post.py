@@ -9,7 +9,7 @@ import pytest
 import post
 
 NS = 1e-9
-PHASES = [(0, 35, 2.400e9), (35, 58, 2.210e9), (58, 78, 2.235e9), (78, 108, 2.186e9), (108, 136, 2.600e9)]
+PHASES = [(0, 53, 2.400e9), (53, 76, 2.210e9), (76, 96, 2.235e9), (96, 126, 2.186e9), (126, 154, 2.600e9)]
 
 
 def phase_of(time, ratios=(8, 8, 8, 8, 8)):
@@ -27,7 +27,7 @@ def phase_of(time, ratios=(8, 8, 8, 8, 8)):
 
 
 def write_dco(path, ratios=(8, 8, 8, 8, 8), current=5e-3):
-    time = np.arange(0.0, 136 * NS, 2e-12)
+    time = np.arange(0.0, 154 * NS, 2e-12)
     tank_phase, clock_phase = phase_of(time, ratios)
     tank = 0.8 * np.sin(tank_phase)
     clock = np.where(np.sin(clock_phase) >= 0, 1.8, 0.0)
@@ -80,7 +80,7 @@ def test_dco_prints_both_ratios(tmp_path, capsys):
 
 def test_dead_clock_gives_no_figure(tmp_path, capsys):
     path = tmp_path / "dco.dat"
-    time = np.arange(0.0, 136 * NS, 5e-12)
+    time = np.arange(0.0, 154 * NS, 5e-12)
     with open(path, "w") as handle:
         handle.write(" time vd vckv idd\n")
         for sample in time:

@@ -57,15 +57,15 @@ def dco(folder, vdd):
     def ratio(start, stop):
         return carrier(start, stop) / freq.frequency(time, clock - vdd / 2, start * NS, stop * NS)
 
-    centre, top, bottom = carrier(50, 58), carrier(71, 78), carrier(92, 108)
+    centre, top, bottom = carrier(68, 76), carrier(89, 96), carrier(110, 126)
     return {
-        "idd_ma": 1e3 * mean_over_periods(time, supply, clock, vdd / 2, 25 * NS, 35 * NS),
-        "f_ghz": carrier(25, 35) / 1e9,
+        "idd_ma": 1e3 * mean_over_periods(time, supply, clock, vdd / 2, 43 * NS, 53 * NS),
+        "f_ghz": carrier(43, 53) / 1e9,
         "reach_up_mhz": (top - centre) / 1e6,
         "reach_down_mhz": (centre - bottom) / 1e6,
         "f_lowest_ghz": bottom / 1e9,
-        "f_highest_ghz": carrier(123, 136) / 1e9,
-        "div_ratio": [ratio(92, 108), ratio(123, 136)],
+        "f_highest_ghz": carrier(141, 154) / 1e9,
+        "div_ratio": [ratio(110, 126), ratio(141, 154)],
     }
 
 

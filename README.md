@@ -119,7 +119,7 @@ The logic's top, `rtl/dco_logic.sv`, holds the calibration (`rtl/cal_fsm.sv`) be
 | ch_user[5:0] | input | channel code from the user, asynchronous |
 | mod[9:0] | input | signed modulation code in fine steps about the channel centre, on ckv; a positive code raises the frequency |
 | ch[5:0] | output | channel code to the bank, ch_user except while calibrating |
-| ct[14:0], ft[63:0] | output | thermometer lines, three ckv cycles after mod |
+| ct[14:0], ft[63:0] | output | thermometer lines, eight ckv cycles after mod; they hold for up to three cycles while a new threshold set arrives |
 | cal_done, cal_error | output | calibration finished; result refused and the default scale kept |
 | scale_low, scale_mid, scale_high | output | calibrated scales at channels 63, 32 and 0, unsigned Q6.6 |
 
