@@ -22,11 +22,11 @@ centerstep-dco is a self-calibrating LC digitally controlled oscillator for 2.30
 
 ## 1. Status
 
-The whole oscillator exists as transistors, and its logic (calibration and modulation mapper) runs in the whole-circuit testbench through ngspice's d_cosim. The fine array is drawn, passes DRC and LVS, and every bench that holds it simulates its extracted layout. A real-valued model of the oscillator takes its parameters from block runs at each corner, and the calibration runs on it in Icarus. Every binding row holds at the three locked corners except one: the routed logic's worst slack is -11.2 ns at the slow corner, in the scale(ch) engine. That row and the two missed stretch rows (supply pushing and full-code INL) stand in `signoff/pending` with their best figures and reasons, which CI prints.
+The whole oscillator exists as transistors, and its logic (calibration and modulation mapper) runs in the whole-circuit testbench through ngspice's d_cosim. The fine array is drawn, passes DRC and LVS, and every bench that holds it simulates its extracted layout. A real-valued model of the oscillator takes its parameters from block runs at each corner, and the calibration runs on it in Icarus. The logic is placed and routed by the stock OpenROAD flow and meets timing at the slow and fast corners. Every binding row holds at the three locked corners, and both configurations end SIGNOFF PASS. The two missed stretch rows (supply pushing and full-code INL) and CI's wall time, 31 minutes against 30, stand in `signoff/pending` with their figures and reasons, which CI prints.
 
 ## 2. Results
 
-The figures below come from the CI run of commit 5ba35a6 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the oscillator and SIGNOFF PASS for the drawn array). The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. The full table, with every row's margin, is in section 5 of `doc/datasheet.rst`.
+The figures below come from the CI run of commit f438870 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF PASS for the oscillator and for the drawn array). The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. The full table, with every row's margin, is in section 5 of `doc/datasheet.rst`.
 
 | Row | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|
@@ -37,29 +37,29 @@ The figures below come from the CI run of commit 5ba35a6 (`bash .ci/run` in a cl
 | Fine step at the channels nearest 2.30 and 2.50 GHz | 100 to 300 kHz | 126.6 kHz (ss_cold) | 126.6 to 219.6 kHz | transistors, fine array extracted |
 | Fine DNL, 12 mismatch samples a corner | at most 0.5 LSB | 0.163 LSB (ss_cold) | 0.039 to 0.163 LSB | fine array extracted |
 | Enable to 90% of the final swing | at most 500 ns | 18.9 ns (ss_cold) | 5.7 to 18.9 ns | transistors, fine array extracted |
-| Supply current | at most 6 mA at tt | 4.93 mA (tt) | | transistors, fine array extracted |
-| Carrier at mid-scale codes, with the logic | 2.30 to 2.50 GHz at tt | 2.3544 GHz (tt) | | transistors with the logic in d_cosim |
-| Tank frequency over ckv frequency, lowest and highest carrier | 7.99 to 8.01 | 8.0007 (ss_cold) | 7.9998 to 8.0007 | transistors with the logic in d_cosim |
+| Supply current | at most 6 mA at tt | 4.92 mA (tt) | | transistors, fine array extracted |
+| Carrier at mid-scale codes, with the logic | 2.30 to 2.50 GHz at tt | 2.3541 GHz (tt) | | transistors with the logic in d_cosim |
+| Tank frequency over ckv frequency, lowest and highest carrier | 7.99 to 8.01 | 8.0016 (tt) | 7.9997 to 8.0016 | transistors with the logic in d_cosim |
 | Model against oscillator, nine modulation codes | at most 150 kHz | 91.2 kHz (ff_hot) | 24.4 to 91.2 kHz | model and transistors |
-| Gain error after calibration, worst of 64 channels | at most 2% | 0.118% (ss_cold) | 0.031 to 0.118% | model with logic |
+| Gain error after calibration, worst of 64 channels | at most 2% | 0.113% (ss_cold) | 0.047 to 0.113% | model with logic |
 | Logic testbench, three corners' parameters | 0 failures | 0 | | logic with model |
 | Unknown outputs after reset | 0 | 0 | | logic |
-| Route violations of the logic | 0 | 0 (see below) | | flow |
-| Worst slack of the routed logic, slow and fast corners | at least 0 ns | -11.222 ns (slow, see below) | | flow |
+| Route violations of the logic | 0 | 0 | | flow |
+| Worst slack of the routed logic, slow and fast corners | at least 0 ns | 0.025 ns (fast, hold) | | flow |
 | Largest voltage across a 1.8 V transistor (own row) | at most 1.95 V | 1.926 V (ff_hot) | 1.752 to 1.926 V | transistors, fine array extracted |
 | Divider chain at the tank's own operating point, 12 mismatch samples (own row) | 7.99 to 8.01 | 7.9982 (ss_cold) | 7.9982 to 8.0000 | transistors |
-| Reach above the centre code, channel 63 (own row) | at least 20 MHz | 20.88 MHz (ff_hot) | 20.88 to 26.40 MHz | transistors with the logic in d_cosim |
-| Reach below the centre code, channel 63 (own row) | at least 20 MHz | 23.75 MHz (tt) | 23.75 to 24.26 MHz | transistors with the logic in d_cosim |
+| Reach above the centre code, channel 63 (own row) | at least 20 MHz | 20.99 MHz (ff_hot) | 20.99 to 26.40 MHz | transistors with the logic in d_cosim |
+| Reach below the centre code, channel 63 (own row) | at least 20 MHz | 23.75 MHz (tt) | 23.75 to 24.30 MHz | transistors with the logic in d_cosim |
 | Full-code INL after calibration (stretch, missed) | at most 1% | 1.31% (ss_cold) | 1.14 to 1.31% | model with logic |
 | Supply pushing at mid-scale codes (stretch, missed) | at most 5 MHz/V | 90.6 MHz/V (ff_hot) | 62.0 to 90.6 MHz/V | transistors, fine array extracted |
 
-In that CI run the flow bench printed its two figures under the wrong names, so signoff read neither and both flow rows stood open. Its log gave 0 route violations and -11.222 ns of slack. A run of the flow bench alone at commit 5539daf, which mends the names, gave the same figures. The route row is met. The slack row is open in `signoff/pending`: the scale(ch) engine's 10-bit adder parts in the ckv domain become ripple chains of about 13 ns at the slow corner, against the 2.94 ns ckv period.
+The routed logic's worst setup slack is 0.037 ns at the slow corner (ss, -40 C, 1.60 V) and 1.482 ns at the fast one, and its worst hold slack 0.129 and 0.025 ns, with a 5% derate, ckv at 340 MHz and ref at 26 MHz. The scale(ch) engine runs on the reference, and the modulation mapper is pipelined over eight ckv stages, so its bank lines follow mod by eight ckv periods (design notes 6.14 to 6.16).
 
 The full-code INL is set by the tank, not by the joins. The carrier follows 1/sqrt(C), which bows about 0.6 MHz from the end-point line over the 58 MHz range at channel 32, while the joins add about 30 kHz. The planted faults are all caught: a TSPC stage on the wrong clock by the divider row, a coarse unit drawn with smaller MIMs by the gain-error row, the scale formula replaced by the plain count ratio by the logic testbench, and a unit's thermometer line on its neighbour's track by LVS.
 
 ## 3. Layout
 
-The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The CI run of commit 5ba35a6 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match. The extracted netlist carries 99.5 and 100.0 fF of wiring on tankp and tankn (read from the extraction of commit d178079, whose layout script is unchanged since). The GDS is built by `make layout` and never committed.
+The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The CI run of commit f438870 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match. The extracted netlist carries 99.5 and 100.0 fF of wiring on tankp and tankn (read from the extraction of commit d178079, whose layout script is unchanged since). The GDS is built by `make layout` and never committed.
 
 ![Fine array layout](doc/fine_array_layout.png)
 
@@ -148,27 +148,27 @@ make test       # the measurement scripts' tests, the model's known-tone test an
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The two configurations (`signoff/dco.toml` and `signoff/fine_array.toml`) run side by side.
 
-The CI run of commit 5ba35a6 took 36 minutes on 8 cores, against a budget of 30 minutes. The shell's count for everything that CI started is 206.5 CPU minutes, of which the OpenROAD flow took 32.6 (its own count), which leaves about 174 CPU minutes for the simulations, the tests and the builds, against a budget of 200. A second flow run, outside CI, shared the machine for most of that run with two threads, so both the wall time and the spans below are longer than on an idle machine. The table below lists, for each bench, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). It stands for CPU time only where every run is one single-threaded process and the machine is not oversubscribed, which did not hold here: the spans add up to 240.5 minutes against the 206.5 CPU minutes counted. The flow's span is wall time on two threads.
+The CI run of commit f438870 took 31 minutes on 8 cores, against a budget of 30 minutes, with nothing else running on the machine. The shell's count for everything that CI started is 210.8 CPU minutes, of which the OpenROAD flow took 36.0 (its own count), which leaves about 174.8 CPU minutes for the simulations, the tests and the builds, against a budget of 200. The flow is the last bench to finish: it starts about 4 minutes in, once a slot is free, runs for 22.4 minutes on two threads beside the simulations, and the planted faults then take 3.9 minutes. The table below lists, for each bench, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). It stands for CPU time only where every run is one single-threaded process, so the flow's span is wall time on two threads and the logic bench's is the longest of its three Icarus runs.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| dco | fine_dnl | 36 | 47.7 |
-| dco | flow | 1 | 26.6 |
-| dco | dco | 3 | 26.0 |
-| dco | fine_step | 3 | 24.3 |
-| dco | model | 3 | 19.3 |
-| dco | startup | 3 | 16.6 |
-| dco | divider | 72 | 14.9 |
-| dco | channel | 3 | 13.1 |
-| dco | span | 3 | 11.2 |
-| dco | planted faults | 3 | 10.3 |
-| dco | pushing | 3 | 8.0 |
-| dco | cal | 3 | 7.6 |
-| dco | logic | 1 | 5.5 |
-| dco | voltages | 3 | 3.4 |
-| fine_array | fine_dnl | 3 | 5.9 |
+| dco | fine_dnl | 36 | 29.3 |
+| dco | dco | 3 | 23.7 |
+| dco | flow | 1 | 22.4 |
+| dco | fine_step | 3 | 18.0 |
+| dco | model | 3 | 17.1 |
+| dco | startup | 3 | 14.2 |
+| dco | divider | 72 | 12.7 |
+| dco | channel | 3 | 11.3 |
+| dco | planted faults | 3 | 10.5 |
+| dco | span | 3 | 9.3 |
+| dco | pushing | 3 | 6.5 |
+| dco | cal | 3 | 6.3 |
+| dco | logic | 1 | 4.9 |
+| dco | voltages | 3 | 3.2 |
+| fine_array | fine_dnl | 3 | 3.9 |
 | fine_array | planted fault | 1 | 0.1 |
-| all | | 144 | 240.5 |
+| all | | 144 | 193.0 |
 
 Four sweeps run outside CI, each recording what `signoff sim` printed in its own document under `doc/`, failures included:
 
