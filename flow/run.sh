@@ -25,8 +25,10 @@ work=$(realpath -m "${SIGNOFF_DIR:-build}/flow")
 rm -rf "$work"
 mkdir -p "$work"
 
-# The flow gets two threads, because it runs beside the simulations.
-export NUM_CORES=2
+# The flow runs beside the simulations and finishes last, so it gets three
+# threads. Its result does not move with the count: two and three threads
+# gave the same netlist, placement and slack.
+export NUM_CORES=3
 export FLOW_FIGURES="$work/figures.txt"
 # Synthesis maps against the slow library, which the platform's setting of
 # LIB_FILES would otherwise fix at typical; place, route and timing read the
