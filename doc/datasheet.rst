@@ -186,7 +186,7 @@ where it occurred and its margin to the limit. The row's text says whether
 the figure comes from the model, the schematic, the extracted fine array or
 the logic. A status of "met on the schematic" means that every block except
 the drawn fine array is simulated from its schematic with estimated wire
-loads. The figures come from the CI run of commit f438870 (``bash .ci/run``
+loads. The figures come from the CI run of commit 57ceb65 (``bash .ci/run``
 in a clean clone), which ended SIGNOFF PASS for the oscillator and for the
 drawn fine array.
 

@@ -275,9 +275,9 @@ runs every case at the model parameters of tt, ss_cold and ff_hot.
        (design notes 6.14 and 6.16).
      - ``logic_bench``: calibration at channel 0, moves to 63 and back,
        a channel change between two ckv samples (0 failures at every
-       corner's parameters, CI run of commit f438870). The mapper's
+       corner's parameters, CI run of commit 57ceb65). The mapper's
        testbench: a set on the move (no mixed output). ``flow_slack``
-       (CI run of commit f438870)
+       (CI run of commit 57ceb65)
    * - W3
      - A gain error taken from whole-bank spans reads 2.6 to 3.8% off, and
        the calibration channels test nothing.
@@ -307,5 +307,5 @@ runs every case at the model parameters of tt, ss_cold and ff_hot.
      - The model's nine codes and two anchors share one stepped transient,
        and every simulation uses the KLU solver (design note 6.4).
      - CPU minutes per bench in the README, from the CI run of commit
-       f438870: about 175 CPU minutes of simulation, tests and builds, but
-       31 minutes of wall time against 30, open in ``signoff/pending``
+       57ceb65: about 135 CPU minutes of simulation, tests and builds, and
+       22 minutes of wall time

@@ -22,11 +22,11 @@ centerstep-dco is a self-calibrating LC digitally controlled oscillator for 2.30
 
 ## 1. Status
 
-The whole oscillator exists as transistors, and its logic (calibration and modulation mapper) runs in the whole-circuit testbench through ngspice's d_cosim. The fine array is drawn, passes DRC and LVS, and every bench that holds it simulates its extracted layout. A real-valued model of the oscillator takes its parameters from block runs at each corner, and the calibration runs on it in Icarus. The logic is placed and routed by the stock OpenROAD flow and meets timing at the slow and fast corners. Every binding row holds at the three locked corners, and both configurations end SIGNOFF PASS. The two missed stretch rows (supply pushing and full-code INL) and CI's wall time, 31 minutes against 30, stand in `signoff/pending` with their figures and reasons, which CI prints.
+The whole oscillator exists as transistors, and its logic (calibration and modulation mapper) runs in the whole-circuit testbench through ngspice's d_cosim. The fine array is drawn, passes DRC and LVS, and every bench that holds it simulates its extracted layout. A real-valued model of the oscillator takes its parameters from block runs at each corner, and the calibration runs on it in Icarus. The logic is placed and routed by the stock OpenROAD flow and meets timing at the slow and fast corners. Every binding row holds at the three locked corners, and both configurations end SIGNOFF PASS. The two missed stretch rows (supply pushing and full-code INL) stand in `signoff/pending` with their figures and reasons, which CI prints.
 
 ## 2. Results
 
-The figures below come from the CI run of commit f438870 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF PASS for the oscillator and for the drawn array). The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. The full table, with every row's margin, is in section 5 of `doc/datasheet.rst`.
+The figures below come from the CI run of commit 57ceb65 (`bash .ci/run` in a clean clone with an empty HOME, which ended SIGNOFF PASS for the oscillator and for the drawn array). The CI run of commit f438870, whose only difference is the flow's thread count, gave the same figures. The fine array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and every other block from its schematic with estimated wire loads. The full table, with every row's margin, is in section 5 of `doc/datasheet.rst`.
 
 | Row | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The full-code INL is set by the tank, not by the joins. The carrier follows 1/sq
 
 ## 3. Layout
 
-The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The CI run of commit f438870 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match. The extracted netlist carries 99.5 and 100.0 fF of wiring on tankp and tankn (read from the extraction of commit d178079, whose layout script is unchanged since). The GDS is built by `make layout` and never committed.
+The fine array is drawn by one Magic script (`layout/fine_array.tcl`) from the PDK's device generators and measures 73 x 51 um. The 64 units sit in the inner 8 x 8 of a 10 x 10 grid inside a ring of 36 dummies, in a common-centroid thermometer order: codes 2k and 2k+1 are placed point-symmetric about the centre, nearest first. Every other column is mirrored so that facing rails carry the same net, and the right half mirrors the left with tankp and tankn swapped. The CI run of commit 57ceb65 found no DRC error (Magic and the PDK's KLayout deck) and an LVS match. The extracted netlist carries 99.5 and 100.0 fF of wiring on tankp and tankn (read from the extraction of commit d178079, whose layout script is unchanged since). The GDS is built by `make layout` and never committed.
 
 ![Fine array layout](doc/fine_array_layout.png)
 
@@ -148,27 +148,27 @@ make test       # the measurement scripts' tests, the model's known-tone test an
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The two configurations (`signoff/dco.toml` and `signoff/fine_array.toml`) run side by side.
 
-The CI run of commit f438870 took 31 minutes on 8 cores, against a budget of 30 minutes, with nothing else running on the machine. The shell's count for everything that CI started is 210.8 CPU minutes, of which the OpenROAD flow took 36.0 (its own count), which leaves about 174.8 CPU minutes for the simulations, the tests and the builds, against a budget of 200. The flow is the last bench to finish: it starts about 4 minutes in, once a slot is free, runs for 22.4 minutes on two threads beside the simulations, and the planted faults then take 3.9 minutes. The table below lists, for each bench, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). It stands for CPU time only where every run is one single-threaded process, so the flow's span is wall time on two threads and the logic bench's is the longest of its three Icarus runs.
+The CI run of commit 57ceb65 took 22 minutes on 8 cores, against a budget of 30 minutes, with nothing else running on the machine. The shell's count for everything that CI started is 164.8 CPU minutes, of which the OpenROAD flow took 30.3 (its own count), which leaves about 134.5 CPU minutes for the simulations, the tests and the builds, against a budget of 200. The flow starts about 4 minutes in, once a slot is free, and finishes last, after 15.6 minutes on three threads beside the simulations; the planted faults then take 2.9 minutes. The CI run of commit f438870, the same benches with the flow on two threads, took 31 minutes and 210.8 CPU minutes, so the machine's speed moved the cost by about a quarter between the two runs. The table below lists, for each bench of the run of 57ceb65, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). It stands for CPU time only where every run is one single-threaded process, so the flow's span is wall time on three threads and the logic bench's is the longest of its three Icarus runs.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| dco | fine_dnl | 36 | 29.3 |
-| dco | dco | 3 | 23.7 |
-| dco | flow | 1 | 22.4 |
-| dco | fine_step | 3 | 18.0 |
-| dco | model | 3 | 17.1 |
-| dco | startup | 3 | 14.2 |
-| dco | divider | 72 | 12.7 |
-| dco | channel | 3 | 11.3 |
-| dco | planted faults | 3 | 10.5 |
-| dco | span | 3 | 9.3 |
+| dco | fine_dnl | 36 | 25.6 |
+| dco | fine_step | 3 | 18.7 |
+| dco | dco | 3 | 16.7 |
+| dco | flow | 1 | 15.6 |
+| dco | model | 3 | 11.5 |
+| dco | startup | 3 | 10.3 |
+| dco | divider | 72 | 10.2 |
+| dco | planted faults | 3 | 7.8 |
+| dco | span | 3 | 7.3 |
+| dco | channel | 3 | 7.2 |
 | dco | pushing | 3 | 6.5 |
-| dco | cal | 3 | 6.3 |
-| dco | logic | 1 | 4.9 |
-| dco | voltages | 3 | 3.2 |
-| fine_array | fine_dnl | 3 | 3.9 |
+| dco | cal | 3 | 6.1 |
+| dco | logic | 1 | 3.9 |
+| dco | voltages | 3 | 1.9 |
+| fine_array | fine_dnl | 3 | 4.0 |
 | fine_array | planted fault | 1 | 0.1 |
-| all | | 144 | 193.0 |
+| all | | 144 | 153.4 |
 
 Four sweeps run outside CI, each recording what `signoff sim` printed in its own document under `doc/`, failures included:
 
