@@ -686,7 +686,7 @@ module cal_fsm #(
         E_THRESHOLDS: begin
           for (int j = 0; j < 4; j++) begin
             set_work[4*step+j] <= 13'(centre) - 13'(lane[j][WORD-1:30]);
-            lane[j]              <= lane[j] + scale_four;
+            lane[j]            <= lane[j] + scale_four;
           end
           step <= step + 2'd1;
           if (step == 2'd3) engine <= E_HAND;
