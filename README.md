@@ -148,7 +148,7 @@ make test       # the measurement scripts' tests, the model's known-tone test an
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The two configurations (`signoff/dco.toml` and `signoff/fine_array.toml`) run side by side.
 
-The CI run of commit 57ceb65 took 22 minutes on 8 cores, against a budget of 30 minutes, with nothing else running on the machine. The shell's count for everything that CI started is 164.8 CPU minutes, of which the OpenROAD flow took 30.3 (its own count), which leaves about 134.5 CPU minutes for the simulations, the tests and the builds, against a budget of 200. The flow starts about 4 minutes in, once a slot is free, and finishes last, after 15.6 minutes on three threads beside the simulations; the planted faults then take 2.9 minutes. The CI run of commit f438870, the same benches with the flow on two threads, took 31 minutes and 210.8 CPU minutes, so the machine's speed moved the cost by about a quarter between the two runs. The table below lists, for each bench of the run of 57ceb65, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). It stands for CPU time only where every run is one single-threaded process, so the flow's span is wall time on three threads and the logic bench's is the longest of its three Icarus runs.
+The CI run of commit 57ceb65 took 22 minutes on 8 cores, against a budget of 30 minutes, with nothing else running on the machine. The shell's count for everything that CI started is 164.8 CPU minutes, of which the OpenROAD flow took 30.3 (its own count), which leaves about 134.5 CPU minutes for the simulations, the tests and the builds, against a budget of 200. The flow starts about 4 minutes in, once a slot is free, and finishes last, after 15.6 minutes on three threads beside the simulations; the planted faults then take 2.9 minutes. The CI run of commit f438870, the same benches with the flow on two threads, took 31 minutes and 210.8 CPU minutes, so the machine's speed moved the cost by about a quarter between the two runs. A last CI run, of commit d5f6577 (documents and whitespace after 57ceb65), took 23 minutes and 174.6 CPU minutes, of which the flow took 31.5, and gave the same figures. The table below lists, for each bench of the run of 57ceb65, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). It stands for CPU time only where every run is one single-threaded process, so the flow's span is wall time on three threads and the logic bench's is the longest of its three Icarus runs.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
