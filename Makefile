@@ -60,18 +60,20 @@ $(BUILD)/bench/startup_noise.spice: tools/gen_noise.py
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/gds/fine_array.gds
+DRAWN   := fine_array coarse_bank channel_bank dco_core
+
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 # Magic exits with status 0 after an error in its script, so the GDS is removed
 # first and must exist afterwards.
-$(BUILD)/gds/fine_array.gds: layout/fine_array.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/fine_array.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	test -s $@
 
-doc/fine_array_layout.png: doc/fine_array_layout.py $(BUILD)/gds/fine_array.gds
-	$(PYTHON_EXE) $< $(BUILD)/gds/fine_array.gds $@
+doc/%_layout.png: doc/layout_picture.py $(BUILD)/gds/%.gds
+	$(PYTHON_EXE) $< $(BUILD)/gds/$*.gds $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

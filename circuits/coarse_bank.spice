@@ -9,23 +9,31 @@
 * its own line, so it carries its own bias inverter, fed from the bank's off
 * level. The coarse lines move during modulation, so two small NMOS pull the
 * plates down directly when the unit turns on. Through the 150 kohm bias alone
-* the switch would take about 10 ns to reach its full conductance.
+* the switch would take about 10 ns to reach its full conductance. Reasons sit
+* on their own lines, because netgen reads a trailing comment as parameters.
+* The bank carries no wire load, since it is simulated from its extracted
+* layout.
 
 .subckt coarse_unit tankp tankn ct level vss
-xmimp     tankp platep         sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.80                              $ 6.4 fF step with the switch off
-xmimn     tankn platen         sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.80                              $ matches xmimp
-xswitch   platep ct platen vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58  $ unit Q 50 at tt, 41 at ss_cold
-xbiasp    platep bias vss      sky130_fd_pr__res_high_po w=0.35 l=150                                $ 150 kohm, off-state loss 2 uS
-xbiasn    platen bias vss      sky130_fd_pr__res_high_po w=0.35 l=150                                $ matches xbiasp
-xdownp    platep ct vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the plate down in 0.1 ns
-xdownn    platen ct vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xdownp
-xpullup   bias ct level level  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the bias resistors only
-xpulldown bias ct vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the bias resistors only
 
-* estimated wire load
-cwirep platep vss 0.4f
-cwiren platen vss 0.4f
-cwireb bias   vss 1f
+* MIM pair, 6.4 fF step with the switch off
+xmimp     tankp platep         sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.80
+xmimn     tankn platen         sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.80
+
+* switch, unit Q 50 at tt and 41 at ss_cold
+xswitch   platep ct platen vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+
+* bias resistors, 150 kohm each, off-state loss 2 uS
+xbiasp    platep bias vss      sky130_fd_pr__res_high_po w=0.35 l=150
+xbiasn    platen bias vss      sky130_fd_pr__res_high_po w=0.35 l=150
+
+* plate pull-downs, 0.1 ns
+xdownp    platep ct vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdownn    platen ct vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias inverter, drives the resistors only
+xpullup   bias ct level level  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpulldown bias ct vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends coarse_unit
 
 * ----------------------------------------------------------------------------
@@ -38,10 +46,12 @@ cwireb bias   vss 1f
 + vdd vss
 
 * off level
-xlevel_top level vdd vss   sky130_fd_pr__res_high_po w=0.35 l=9     $ 9.4 kohm, with xlevel_bot 0.55 of vdd and 5 kohm
-xlevel_bot level vss vss   sky130_fd_pr__res_high_po w=0.35 l=11    $ 11.5 kohm, about 85 uA at tt
-xlevel_cap level vss       sky130_fd_pr__cap_mim_m3_1 w=16 l=16      $ 0.5 pF, a 1-unit step moves the level by under 0.1 V
-cwirel     level vss 3f $ estimated wire load
+* 9.4 and 11.5 kohm, 0.55 of vdd from 5 kohm, about 85 uA at tt
+xlevel_top level vdd vss   sky130_fd_pr__res_high_po w=0.35 l=9
+xlevel_bot level vss vss   sky130_fd_pr__res_high_po w=0.35 l=11
+
+* 0.5 pF, a 1-unit step moves the level by under 0.1 V
+xlevel_cap level vss       sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * units
 xunit0  tankp tankn ct0  level vss coarse_unit

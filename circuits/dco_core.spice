@@ -4,6 +4,9 @@
 
 .subckt dco_core tankp tankn tail vdd vss
 
+* The core carries no wire load, since it is simulated from its extracted
+* layout.
+
 * ----------------------------------------------------------------------------
 * NMOS pair
 * ----------------------------------------------------------------------------
@@ -19,12 +22,5 @@ xnb  tankn tankp vss vss  sky130_fd_pr__nfet_01v8  w=130 l=0.15 nf=26 ad=18.85 a
 * tail, in their own n-well, so body effect does not add to the stack.
 xpa  tankp tankn tail tail  sky130_fd_pr__pfet_01v8  w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
 xpb  tankn tankp tail tail  sky130_fd_pr__pfet_01v8  w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cwirep  tankp  vss  10f
-cwiren  tankn  vss  10f
-cwiret  tail   vss  5f
 
 .ends dco_core
