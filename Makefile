@@ -108,7 +108,7 @@ clean:
 # printed into its document, failures included. It exits non-zero when any
 # call failed.
 
-.PHONY: crossed mismatch tank-swing dnl-swing model-params record-params
+.PHONY: crossed mismatch tank-swing dnl-swing supply-ramp model-params record-params
 
 SWEEPS  := $(BUILD)/sweeps
 SWEEP   := $(PYTHON) tools/sweep.py
@@ -160,6 +160,14 @@ dnl-swing: all
 	$(SWEEP) dnl-swing --config signoff/sweeps/dnl_swing.toml --out $(SWEEPS)/dnl_swing \
 	  $(foreach swing,LEAST LARGEST,--job "$(DNL_SAMPLED) fine_dnl --samples $(DNL_SAMPLES) $($(swing))") \
 	  $(foreach corner,$(DNL_NOMINAL),$(foreach swing,LEAST LARGEST,--job "$(corner) fine_dnl $(NOMINAL) $($(swing))"))
+
+# device voltages while the supply ramps up with en high
+RAMP_CORNERS := tt ss_cold ff_hot
+
+supply-ramp: all
+	rm -rf $(SWEEPS)/supply_ramp
+	$(SWEEP) supply-ramp --config signoff/sweeps/supply_ramp.toml --out $(SWEEPS)/supply_ramp \
+	  $(foreach corner,$(RAMP_CORNERS),--job "$(corner) supply_ramp")
 
 # model parameters at each corner, from the cal bench's block runs, for the
 # logic testbench

@@ -24,11 +24,13 @@ Vss vss 0 0
 Ven en_drive 0 PULSE(0 {vdd} {ten} 50p 50p 1 2)
 Ren en_drive en 1k
 
-* The tail mirror pulls bias_n to vss while en is low, so the reference
-* current here starts with en and settles over tbias.
-Ibias 0 bias_n PWL(0 0 {ten} 0 {ten+tbias} 100u)
-Xref bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias_n comes from the tail mirror, as in the whole circuit, so its copy's
+* headroom and mismatch reach the chain. The core at its balanced point
+* (tankp and tankn joined, each pair diode-connected) loads the tail.
+Ibias ibias 0 100u
+Xmirror ibias en tail bias_n vdd vss tail_mirror
+Xcore   balance balance tail vdd vss dco_core
+Ctail   tail vss 5f
 
 * ----------------------------------------------------------------------------
 * Tank drive

@@ -32,9 +32,9 @@ Xnand_pa reset en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ as in the inverter
 Xnand_pb reset ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ as in the inverter
-Xnand_na reset en    stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xnand_na reset ready stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ doubled for the series stack
-Xnand_nb stack ready vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xnand_nb stack en    vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                            $ doubled for the series stack
 Xreset_cap reset vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2       $ 9 fF, keeps the en edge's kick on reset inside the supply
 

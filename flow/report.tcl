@@ -129,6 +129,23 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $timing_report
 
 # ----------------------------------------------------------------------------
+# Electrical violations
+# ----------------------------------------------------------------------------
+# Slew, capacitance and fanout beyond Liberty's or the SDC's limits count as
+# route violations. Each count covers both corners.
+
+foreach {kind count} [list \
+    slew        [sta::max_slew_violation_count] \
+    capacitance [sta::max_capacitance_violation_count] \
+    fanout      [sta::max_fanout_violation_count]] {
+  if { ![string is integer -strict $count] } {
+    fail "no $kind violation count"
+  }
+  puts "$kind violations: $count"
+  incr violations $count
+}
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 

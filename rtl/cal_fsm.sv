@@ -36,6 +36,7 @@ module cal_fsm #(
   localparam int CKV_TIMEOUT = 52000;   // 2 ms
   localparam int GUARD       = 32;      // override through both synchronisers and the mapper
   localparam int QUIET_LIMIT = 8;       // reference periods without a ckv beat
+  localparam int PACE_LEAST  = 4;       // ckv edges a reference period, in a window
   localparam int ALIVE_BEATS = 63;
   localparam int DRIFT_LIMIT = 8;       // counts between the two Na windows
   localparam int MARGIN      = 64;      // counts that Nb and Nc must lie below Na
@@ -73,7 +74,8 @@ module cal_fsm #(
                          DIVIDE   = 4'd9,
                          STORE    = 4'd10,
                          CURVE    = 4'd11,
-                         FINISH   = 4'd12;
+                         FINISH   = 4'd12,
+                         SETTLE   = 4'd13;
 
   logic [3:0] state;
 
@@ -91,6 +93,8 @@ module cal_fsm #(
   logic [COUNT_BITS-1:0]  count_start;      // reference: count_read as a window opens
   logic [COUNT_BITS-1:0]  count_window;     // reference
   logic [15:0]            beat;             // ckv, twisted ring
+  logic [3:0]             pace_count;       // ckv
+  logic [3:0]             pace_gray;        // ckv, read by the reference
 
   logic [OVERRIDE_BITS-1:0] bundle_want;    // reference
   logic [OVERRIDE_BITS-1:0] bundle_held;    // reference, read by ckv after the toggle
@@ -107,9 +111,12 @@ module cal_fsm #(
   // --------------------------------------------------------------------------
   // en clears its synchroniser asynchronously, so a low pulse shorter than a
   // reference period still reads as en low for at least one period.
+  // cal_start sets start_caught asynchronously for the same reason, and the
+  // flag holds until its synchroniser has passed it on.
 
   logic [1:0] en_sync;
   logic [2:0] start_sync;
+  logic       start_caught;
   logic       en_ok, start_rise;
   wire        en_clear_n = en & ref_rst_n;
 
@@ -118,9 +125,15 @@ module cal_fsm #(
     else             en_sync <= {en_sync[0], 1'b1};
   end
 
+  always_ff @(posedge refclk or posedge cal_start or negedge ref_rst_n) begin
+    if (!ref_rst_n)         start_caught <= 1'b0;
+    else if (cal_start)     start_caught <= 1'b1;
+    else if (start_sync[1]) start_caught <= 1'b0;
+  end
+
   always_ff @(posedge refclk or negedge ref_rst_n) begin
     if (!ref_rst_n) start_sync <= '0;
-    else            start_sync <= {start_sync[1:0], cal_start};
+    else            start_sync <= {start_sync[1:0], start_caught};
   end
 
   assign en_ok      = en_sync[1];
@@ -154,6 +167,37 @@ module cal_fsm #(
       // a calibration counts its beats afresh, after an abort too
       if (state == IDLE || dead)                        beats_seen <= '0;
       else if (beat_sync[2] != beat_sync[1] && !alive) beats_seen <= beats_seen + 6'd1;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Reference domain: ckv pace
+  // --------------------------------------------------------------------------
+  // A Gray count of ckv edges is read every reference period. ckv gives 10 to
+  // 14 edges a period over the band, so fewer than PACE_LEAST means that ckv
+  // stalled. A stall of two periods spans one whole period, which then reads
+  // 0 or 1 edge. The beat above needs 8 quiet periods to call ckv dead.
+
+  logic [1:0][3:0] pace_sync;
+  logic [3:0]      pace_last, pace_now, pace_before, pace_edges;
+  logic            stalled;
+
+  function automatic logic [3:0] from_gray(input logic [3:0] gray);
+    return {gray[3], ^gray[3:2], ^gray[3:1], ^gray[3:0]};
+  endfunction
+
+  assign pace_now    = from_gray(pace_sync[1]);
+  assign pace_before = from_gray(pace_last);
+  assign pace_edges  = pace_now - pace_before;
+  assign stalled     = pace_edges < 4'(PACE_LEAST);
+
+  always_ff @(posedge refclk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      pace_sync <= '0;
+      pace_last <= '0;
+    end else begin
+      pace_sync <= {pace_sync[0], pace_gray};
+      pace_last <= pace_sync[1];
     end
   end
 
@@ -249,6 +293,33 @@ module cal_fsm #(
                           $signed({{5{curve_next[CURVE_BITS-1]}}, curve_next} << 5);
 
   // --------------------------------------------------------------------------
+  // Reference domain: engine state
+  // --------------------------------------------------------------------------
+
+  typedef enum logic [2:0] {
+    E_IDLE, E_INNER, E_OUTER, E_PREPARE, E_THRESHOLDS, E_HAND
+  } engine_t;
+
+  localparam int WORD = 40;
+
+  logic [1:0][5:0]  ch_sync;
+  logic [5:0]       ch_last, ch_taken, channel_used;
+  logic             ch_steady;
+
+  engine_t          engine;
+  logic [WORD-1:0]  acc, shift, product_sum;
+  logic [1:0]       step, digit;
+  logic [29:0]      scale_channel;
+  logic [8:0]       centre;
+  logic [WORD-1:0]  lane [4];
+  logic [WORD-1:0]  scale_word, scale_four, half;
+  logic [WORD+3:0]  fifteen;
+  logic [15:0][12:0] set_work;
+  logic             version_used;
+  logic             engine_start;
+  logic [1:0]       seen_sync;
+
+  // --------------------------------------------------------------------------
   // Reference domain: sequence
   // --------------------------------------------------------------------------
 
@@ -262,6 +333,12 @@ module cal_fsm #(
   logic signed [LINEAR_BITS-1:0] linear;
   logic signed [CURVE_BITS-1:0]  curve;
   logic                          scales_version; // flips whenever the three above change
+  logic                          failed;         // reported with cal_done
+
+  // The set in the mapper is the one formed from the latest scales once the
+  // engine has handed it over and the mapper has answered.
+  wire set_current = engine == E_IDLE && version_used == scales_version &&
+                     set_toggle == seen_sync[1];
 
   always_comb begin
     case (point)
@@ -285,6 +362,8 @@ module cal_fsm #(
     return sum[FRACTION+5:FRACTION-6];
   endfunction
 
+  // The default set goes to the mapper before cal_done rises, as a
+  // calibrated one does.
   task automatic refuse();
     scale_low  <= 12'(DEFAULT_SCALE);
     scale_high <= 12'(DEFAULT_SCALE);
@@ -292,15 +371,13 @@ module cal_fsm #(
     base_wide  <= DEFAULT_WIDE;
     linear     <= '0;
     curve      <= '0;
-    cal_error  <= 1'b1;
-    cal_done   <= 1'b1;
-    request    <= 1'b0;
-    active     <= 1'b0;
+    failed     <= 1'b1;
     gate       <= 1'b0;
-    state      <= IDLE;
+    state      <= SETTLE;
     // the engine follows any change of the three words above
     scales_version <= ~scales_version;
   endtask
+
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -337,6 +414,7 @@ module cal_fsm #(
       divisor        <= '0;
       quotient       <= '0;
       dividing_curve <= 1'b0;
+      failed         <= 1'b0;
       cal_done       <= 1'b0;
       cal_error      <= 1'b0;
       scale_low      <= 12'(DEFAULT_SCALE);
@@ -348,17 +426,23 @@ module cal_fsm #(
 
       if (start_rise) begin
         request   <= 1'b1;
+        failed    <= 1'b0;
         cal_done  <= 1'b0;
         cal_error <= 1'b0;
         active    <= 1'b0;
         gate      <= 1'b0;
         state     <= IDLE;
-      end else if (state != IDLE && !en_ok) begin
-        // abort, keeping the request for the next rise of en
-        active <= 1'b0;
-        gate   <= 1'b0;
-        state  <= IDLE;
-      end else if (dead && (state == APPLY || state == OPEN || state == CLOSE)) begin
+      end else if (state != IDLE && state != SETTLE && !en_ok) begin
+        // An abort keeps the scales as they were, and only a new request
+        // starts another calibration.
+        cal_done  <= 1'b1;
+        cal_error <= 1'b1;
+        request   <= 1'b0;
+        active    <= 1'b0;
+        gate      <= 1'b0;
+        state     <= IDLE;
+      end else if ((dead && (state == APPLY || state == OPEN || state == CLOSE)) ||
+                   (stalled && state == OPEN)) begin
         refuse();
       end else begin
         case (state)
@@ -519,11 +603,19 @@ module cal_fsm #(
             scale_high <= rounded(scale_point[0]);
             scale_mid  <= rounded(scale_point[1]);
             scale_low  <= rounded(scale_point[2]);
-            cal_done   <= 1'b1;
-            cal_error  <= 1'b0;
-            request    <= 1'b0;
-            active     <= 1'b0;
-            state      <= IDLE;
+            state      <= SETTLE;
+          end
+
+          // The override holds until the mapper has the new set. A stopped
+          // ckv cannot take it, and takes it once it runs again.
+          SETTLE: begin
+            if (set_current || dead || !en_ok) begin
+              cal_done  <= 1'b1;
+              cal_error <= failed;
+              request   <= 1'b0;
+              active    <= 1'b0;
+              state     <= IDLE;
+            end
           end
 
           default: state <= IDLE;
@@ -575,28 +667,6 @@ module cal_fsm #(
   // set_work and handed over whole, with the toggle, into set_offset, which
   // the mapper reads as it stands.
 
-  typedef enum logic [2:0] {
-    E_IDLE, E_INNER, E_OUTER, E_PREPARE, E_THRESHOLDS, E_HAND
-  } engine_t;
-
-  localparam int WORD = 40;
-
-  logic [1:0][5:0]  ch_sync;
-  logic [5:0]       ch_last, ch_taken, channel_used;
-  logic             ch_steady;
-  logic [1:0]       seen_sync;
-
-  engine_t          engine;
-  logic [WORD-1:0]  acc, shift, product_sum;
-  logic [1:0]       step, digit;
-  logic [29:0]      scale_channel;
-  logic [8:0]       centre;
-  logic [WORD-1:0]  lane [4];
-  logic [WORD-1:0]  scale_word, scale_four, half;
-  logic [WORD+3:0]  fifteen;
-  logic [15:0][12:0] set_work;
-  logic             version_used;
-  logic             engine_start;
 
   assign digit        = channel_used[2*step +: 2];
   assign product_sum  = acc + (digit[0] ? shift : '0) + (digit[1] ? {shift[WORD-2:0], 1'b0} : '0);
@@ -738,6 +808,8 @@ module cal_fsm #(
       count_digit     <= '0;
       count_carry     <= '0;
       beat            <= '0;
+      pace_count      <= '0;
+      pace_gray       <= '0;
       request_sync    <= '0;
       request_seen    <= 1'b0;
       bundle_take     <= 1'b0;
@@ -752,6 +824,8 @@ module cal_fsm #(
       count_digit <= count_digit_next;
       count_carry <= count_carry_next;
       beat        <= {beat[14:0], ~beat[15]};
+      pace_count  <= pace_count + 4'd1;
+      pace_gray   <= pace_count ^ (pace_count >> 1);
 
       // override bundle from the reference domain: the toggle is seen, then
       // taken from a register of its own, then answered

@@ -148,7 +148,7 @@ module logic_tb;
     first  = dut.calibration.scale_point[0] / 65536.0;
     middle = dut.calibration.scale_point[1] / 65536.0;
     last   = dut.calibration.scale_point[2] / 65536.0;
-    if (dut.calibration.cal_error)
+    if (dut.calibration.failed)
       return DEFAULT / 64.0;
     slope = (middle - first) / 32.0;
     bend  = ((last - middle) / 31.0 - slope) / 63.0;
@@ -227,6 +227,16 @@ module logic_tb;
     if (rst_n && dut.calibration.channel_used != ch_user && dut.calibration.channel_used != channel_before)
       check(1'b0, $sformatf("set handed over for channel %0d while %0d and %0d were applied",
                             dut.calibration.channel_used, channel_before, ch_user));
+  end
+
+  // cal_done rises only once the mapper holds the set of the new scales,
+  // whenever ckv runs to take it
+  always @(posedge cal_done) begin
+    if (rst_n && en && ckv_pass)
+      check(dut.calibration.engine == 0 &&
+            dut.calibration.version_used == dut.calibration.scales_version &&
+            dut.calibration.set_toggle == dut.mapper.set_seen,
+            "cal_done rose before the mapper held the new set");
   end
 
   task automatic move_channel(input int channel);
@@ -308,6 +318,43 @@ module logic_tb;
     end
 
     // ------------------------------------------------------------------------
+    // en falls in the first window, then comes in 1 ms bursts at another
+    // channel: the calibration ends refused with the old scales, and no burst
+    // starts it again.
+    begin_case("abort_then_bursts");
+    begin
+      logic [11:0] low, middle, high;
+      int          overridden;
+      low    = scale_low;
+      middle = scale_mid;
+      high   = scale_high;
+      request();
+      wait_state(OPEN, 1, 0, 3 * MS);
+      #(200 * US);
+      en = 1'b0;
+      #(1 * US);
+      check(cal_done === 1'b1 && cal_error === 1'b1, "abort did not end the calibration");
+      check(scale_low == low && scale_mid == middle && scale_high == high, "scales changed by the abort");
+      move_channel(40);
+      overridden = 0;
+      for (int i = 0; i < 6; i++) begin
+        #(20 * US);
+        en = 1'b1;
+        for (int step = 0; step < 100; step++) begin
+          #(10 * US);
+          if (ch != ch_user || dut.calibration.active) overridden++;
+        end
+        en = 1'b0;
+      end
+      check(overridden == 0, $sformatf("ch or banks overridden at %0d of 600 samples", overridden));
+      check(cal_done === 1'b1 && cal_error === 1'b1, "cal_done or cal_error lost in the bursts");
+      check(scale_low == low && scale_mid == middle && scale_high == high, "scales changed in the bursts");
+      en = 1'b1;
+      #(30 * US);
+      check_channel("after the bursts");
+    end
+
+    // ------------------------------------------------------------------------
     begin_case("channel_between_samples");
     for (int i = 0; i < 12; i++) begin
       move_channel(31);
@@ -338,8 +385,9 @@ module logic_tb;
     end
 
     // ------------------------------------------------------------------------
-    // One calibration serves both: a second request with a fine bank 3%
-    // stronger, and an en glitch in its Nb window that must restart it.
+    // A second request with a fine bank 3% stronger is cut by an en glitch
+    // in its Nb window, which ends it refused with the old scales. A request
+    // of 10 ns then serves it.
     begin_case("re_request");
     scale_fine(1.03);
     request();
@@ -347,21 +395,48 @@ module logic_tb;
     check(cal_done === 1'b0, "cal_done held through a new request");
 
     begin_case("en_glitch");
-    wait_state(OPEN, 2, 0, 6 * MS);
-    #(300 * US);
-    check(dut.calibration.state == OPEN && dut.calibration.window == 2, "no Nb window to glitch");
-    en = 1'b0;
-    #(20_000);
-    en    = 1'b1;
-    start = $realtime;
-    wait_done(20 * MS, done);
-    check(done, "no cal_done within 20 ms of the glitch");
-    check($realtime - start > 15 * MS, "calibration not restarted by the glitch");
-    check_calibrated("after the glitch");
+    begin
+      logic [11:0] low, middle, high;
+      low    = scale_low;
+      middle = scale_mid;
+      high   = scale_high;
+      wait_state(OPEN, 2, 0, 6 * MS);
+      #(300 * US);
+      check(dut.calibration.state == OPEN && dut.calibration.window == 2, "no Nb window to glitch");
+      en = 1'b0;
+      #(20_000);
+      en = 1'b1;
+      #(1 * US);
+      check(cal_done === 1'b1 && cal_error === 1'b1, "the glitch did not end the calibration");
+      check(scale_low == low && scale_mid == middle && scale_high == high, "scales changed by the glitch");
+      check(ch == ch_user && !dut.calibration.active, "override kept after the glitch");
+      #(2 * MS);
+      check(!dut.calibration.active && cal_done === 1'b1, "calibration restarted after the glitch");
+    end
 
-    begin_case("re_request");
+    begin_case("short_request");
+    cal_start = 1'b1;
+    #(10_000);
+    cal_start = 1'b0;
+    #(1 * US);
+    check(cal_done === 1'b0, "a 10 ns request was missed");
+    wait_done(20 * MS, done);
+    check(done, "no cal_done within 20 ms of a 10 ns request");
     check_calibrated("stronger fine bank");
     restore_model();
+
+    // ------------------------------------------------------------------------
+    begin_case("ckv_stall_in_window");
+    request();
+    wait_state(OPEN, 3, 0, 8 * MS);
+    #(300 * US);
+    check(dut.calibration.state == OPEN && dut.calibration.window == 3, "no Nc window to stall");
+    ckv_pass = 1'b0;
+    #(250_000);
+    ckv_pass = 1'b1;
+    wait_done(20 * MS, done);
+    check(done, "no cal_done after the stall");
+    check_refused("250 ns stall in the Nc window");
 
     // ------------------------------------------------------------------------
     begin_case("ckv_stops_mid_window");

@@ -4,9 +4,12 @@
 # ============================================================================
 """Gain error and full-code INL after start-up calibration.
 
-The model's parameters come from block runs at the corner (model_params.py).
-The model and the whole logic then run in Icarus: one calibration, then every
-channel code with every modulation code in range. The gain error at a channel
+The model's parameters are made as the model bench makes them: block runs at
+the corner (model_params.py), with Leff and C0 fitted to the two anchors of a
+stepped oscillator transient at channel 32 (model.py). This bench's
+transient holds the two anchors alone, each phase as long as in the model
+bench. The model and the whole logic then run in Icarus: one calibration,
+then every channel code with every modulation code in range. The gain error at a channel
 is |scale(ch) / r(ch) - 1|, with r(ch) the model's coarse unit over its fine
 unit at that channel's swing, and the figure is the worst channel. The INL is
 the largest distance of the carrier from the line through the two end codes
@@ -21,6 +24,7 @@ import sys
 
 import numpy as np
 
+import model
 import model_params
 from freq import MeasurementError
 
@@ -131,15 +135,16 @@ def interpolation_error(ratio):
 def main():
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"error: {missing} is not set; run the bench through signoff", file=sys.stderr)
         return 1
 
     try:
-        parameters = model_params.build(folder)
-        path = folder / "dco_model.txt"
-        model_params.write(parameters, path, f"dco_model parameters, corner {corner}")
+        blocks = model_params.build(folder)
+        anchors = [model.LOW_ANCHOR, model.HIGH_ANCHOR]
+        parameters, path, _, _ = model.fitted(folder, vdd, corner, anchors, blocks)
         result = simulate(folder, path)
 
         ratio = np.array(parameters.coarse) / np.array(parameters.fine)

@@ -11,6 +11,7 @@ high anchor (every unit on). Leff and C0 are fitted to the two anchors, and
 dco_model runs in Icarus at the nine codes.
 """
 
+import dataclasses
 import math
 import os
 import pathlib
@@ -70,8 +71,8 @@ def modulation_codes(count=9, scale_q6=SCALE_Q6):
     return [mapped(round(index * top / (count + 1)), scale_q6) for index in range(1, count + 1)]
 
 
-def phase_ends():
-    return [FIRST_PHASE_NS + PHASE_NS * index for index in range(len(sequence()))]
+def phase_ends(codes):
+    return [FIRST_PHASE_NS + PHASE_NS * index for index in range(len(codes))]
 
 
 def sequence():
@@ -82,7 +83,7 @@ def sequence():
 # Transistors
 # ----------------------------------------------------------------------------
 
-def transient(folder, vdd, common_mode):
+def transient(folder, vdd, common_mode, codes):
     """Tank frequency at the end of every phase, and the swing at the middle code.
 
     The tank starts at the common mode that the block runs predict. The
@@ -91,9 +92,13 @@ def transient(folder, vdd, common_mode):
     10 kHz. From the tank's idle level (0.28 V at tt) the carrier still fell
     by 200 kHz after 30 ns and by 10 kHz after 90 ns.
     """
-    codes, ends = sequence(), phase_ends()
+    ends = phase_ends(codes)
     settings = [f"coarse{index}={coarse} fine{index}={fine}" for index, (coarse, fine) in enumerate(codes, 1)]
     times = [f"time{index}={end}n" for index, end in enumerate(ends[:-1], 2)]
+    # phases past the last code hold it, after the record's end
+    times += [f"time{index}={ends[-1] + index}n" for index in range(len(codes) + 1, len(sequence()) + 1)]
+    settings += [f"coarse{index}={codes[-1][0]} fine{index}={codes[-1][1]}"
+                 for index in range(len(codes) + 1, len(sequence()) + 1)]
     instance = ("xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_sequenced chcode={channel}\n"
                 "+ {settings}\n+ {times} level={vdd}\n"
                 ".ic v(tankp)={level:.4f} v(tankn)={level:.4f}").format(
@@ -206,6 +211,20 @@ def worst_error(model, transistors):
     return float(np.max(np.abs(model - transistors)))
 
 
+def fitted(folder, vdd, corner, codes, blocks):
+    """The block parameters with Leff and C0 fitted to the anchors of one
+    stepped transient through codes, which start and end with the anchors.
+    Every bench that uses the model takes its parameters from here."""
+    parameters = dataclasses.replace(blocks)
+    carriers, swing = transient(folder, vdd, parameters.common_mode[CHANNEL], codes)
+    if np.any(np.diff(carriers) >= 0):
+        raise MeasurementError("the carrier does not fall through the codes")
+    parameters.leff, parameters.c0 = fit_anchors(parameters, carriers[0], carriers[-1])
+    path = pathlib.Path(folder) / "dco_model.txt"
+    model_params.write(parameters, path, f"dco_model parameters, corner {corner}, anchors fitted")
+    return parameters, path, carriers, swing
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -220,16 +239,11 @@ def main():
         return 1
 
     try:
-        parameters = model_params.build(folder)
-        fast = parameters.frequency(CHANNEL, *LOW_ANCHOR)
+        blocks = model_params.build(folder)
+        fast = blocks.frequency(CHANNEL, *LOW_ANCHOR)
 
-        carriers, swing = transient(folder, vdd, parameters.common_mode[CHANNEL])
-        if np.any(np.diff(carriers) >= 0):
-            raise MeasurementError("the carrier does not fall through the codes")
+        parameters, path, carriers, swing = fitted(folder, vdd, corner, sequence(), blocks)
         ratio = bank_ratio(sequence(), carriers)
-        parameters.leff, parameters.c0 = fit_anchors(parameters, carriers[0], carriers[-1])
-        path = folder / "dco_model.txt"
-        model_params.write(parameters, path, f"dco_model parameters, corner {corner}, anchors fitted")
 
         model = model_frequencies(folder, path, modulation_codes())
         worst = worst_error(model, carriers[1:-1])

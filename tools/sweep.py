@@ -62,6 +62,14 @@ mode at every corner. Here it runs at the least and the largest swing of the
 tank over channels and corners, each at its own common mode, as measured by
 make tank-swing, with 12 mismatch samples.
 """),
+    "supply-ramp": ("Supply ramp", """
+The device_voltage row records the enable step and the fall of en. Here the
+supply itself rises from 0 V to the corner's level in 20 ns with en, ibias
+and the code lines following it (channel 1, coarse 1, fine 1), and the
+record runs on for 20 ns. The largest voltage between two terminals of any
+1.8 V device is held to the same 1.95 V by the row device_voltage_ramp of
+signoff/sweeps/supply_ramp.toml.
+"""),
 }
 
 
