@@ -6,7 +6,7 @@ coarse_step : large-signal step of each coarse unit
 .param amp    = 0.53
 .param cm     = 0.55
 .param freq   = 2.4g
-.param settle = 1.5
+.param settle = 9.5
 .param slot   = {(1 + settle)/freq}
 
 .csparam freq   = {freq}
@@ -61,10 +61,12 @@ xbank tankp tankn ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct
 .control
 set num_threads=1
 shell rm -f coarse_cap.txt
-* A unit turns on through its plate pull-downs in about 0.1 ns, so 1.5
-* periods of settling leave no trace of the edge. The step is 1/84 of a
-* period, and a slot holds a whole number of steps, so every code sees the
-* same time grid.
+* A unit turns on through its plate pull-downs in about 0.1 ns, but its bias
+* inverter kicks the shared off level, which settles through 5 kohm and
+* 0.5 pF in about 2.5 ns. Each code therefore settles for 9.5 periods. With
+* 1.5 periods the steps alternated by about 1% with the code. The step is
+* 1/84 of a period, and a slot holds a whole number of steps, so every code
+* sees the same time grid.
 let stop_time = 16*(1 + settle)/freq
 let max_step = 1/(84*freq)
 tran 1p $&stop_time 0 $&max_step

@@ -15,12 +15,12 @@ save v(vdd) v(tankp) v(tankn) v(ibias) v(en) v(bufp) v(bufn) v(ckv)
 save v(xdut.ch0) v(xdut.ch5) v(xdut.ct0) v(xdut.ct14) v(xdut.ft0) v(xdut.ft63)
 save v(xdut.xdco.tail) v(xdut.xdco.bias_n) v(xdut.xdco.div2) v(xdut.xdco.vlogic)
 save v(xdut.xdco.xchannel.level) v(xdut.xdco.xchannel.bias0) v(xdut.xdco.xchannel.bias5)
-save v(xdut.xdco.xchannel.xbit0_0.platep) v(xdut.xdco.xchannel.xbit0_0.platen)
-save v(xdut.xdco.xchannel.xbit5_0.platep) v(xdut.xdco.xchannel.xbit5_0.platen)
-save v(xdut.xdco.xcoarse.xunit0.platep) v(xdut.xdco.xcoarse.xunit0.platen)
-save v(xdut.xdco.xcoarse.level) v(xdut.xdco.xcoarse.xunit0.bias)
-save v(xdut.xdco.xcoarse.xunit14.platep) v(xdut.xdco.xcoarse.xunit14.platen)
-save v(xdut.xdco.xcoarse.xunit14.bias)
+* The banks are extracted flat, so their inner nets are named unit_net.
+save v(xdut.xdco.xchannel.xbit0_0_platep) v(xdut.xdco.xchannel.xbit0_0_platen)
+save v(xdut.xdco.xcoarse.xunit0_platep) v(xdut.xdco.xcoarse.xunit0_platen)
+save v(xdut.xdco.xcoarse.level) v(xdut.xdco.xcoarse.xunit0_bias)
+save v(xdut.xdco.xcoarse.xunit14_platep) v(xdut.xdco.xcoarse.xunit14_platen)
+save v(xdut.xdco.xcoarse.xunit14_bias)
 * The drawn array is extracted flat, so its inner nets are named unit_net.
 save v(xdut.xdco.xfine.xunit0_shared) v(xdut.xdco.xfine.xunit63_shared)
 save v(xdut.xdco.xmirror.en_b) v(xdut.xdco.xmirror.tail_sw) v(xdut.xdco.xmirror.copy_sw)
@@ -50,25 +50,28 @@ define pair(x, y) vecmax(abs(x - y))
 define dev(d, g, s, b) larger(larger(larger(pair(d, g), pair(d, s)), larger(pair(d, b), pair(g, s))), larger(pair(g, b), pair(s, b)))
 
 * channel units, bit 0 on and bit 5 off
-let cpon  = v(xdut.xdco.xchannel.xbit0_0.platep)
-let cnon  = v(xdut.xdco.xchannel.xbit0_0.platen)
-let cpoff = v(xdut.xdco.xchannel.xbit5_0.platep)
-let cnoff = v(xdut.xdco.xchannel.xbit5_0.platen)
+* Bit 0's unit is the only channel unit whose plates keep their names in the
+* extraction, because the units of one bit cannot be told apart. It is on at
+* an odd channel code and off at an even one. Bit 5's inverter is off at
+* channel 1.
+let cplate = v(xdut.xdco.xchannel.xbit0_0_platep)
+let nplate = v(xdut.xdco.xchannel.xbit0_0_platen)
 let clevel = v(xdut.xdco.xchannel.level)
-let channel_on  = dev(cpon, v(xdut.ch0), cnon, 0)
-let channel_on  = larger(channel_on, dev(v(xdut.xdco.xchannel.bias0), v(xdut.ch0), clevel, clevel))
-let channel_on  = larger(channel_on, dev(v(xdut.xdco.xchannel.bias0), v(xdut.ch0), 0, 0))
-let channel_off = dev(cpoff, v(xdut.ch5), cnoff, 0)
-let channel_off = larger(channel_off, dev(v(xdut.xdco.xchannel.bias5), v(xdut.ch5), clevel, clevel))
-let channel_off = larger(channel_off, dev(v(xdut.xdco.xchannel.bias5), v(xdut.ch5), 0, 0))
+let channel = dev(cplate, v(xdut.ch0), nplate, 0)
+let channel = larger(channel, dev(cplate, v(xdut.ch0), 0, 0))
+let channel = larger(channel, dev(nplate, v(xdut.ch0), 0, 0))
+let channel = larger(channel, dev(v(xdut.xdco.xchannel.bias0), v(xdut.ch0), clevel, clevel))
+let channel = larger(channel, dev(v(xdut.xdco.xchannel.bias0), v(xdut.ch0), 0, 0))
+let channel = larger(channel, dev(v(xdut.xdco.xchannel.bias5), v(xdut.ch5), clevel, clevel))
+let channel = larger(channel, dev(v(xdut.xdco.xchannel.bias5), v(xdut.ch5), 0, 0))
 
 * coarse units, unit 0 on and unit 14 off
-let kpon  = v(xdut.xdco.xcoarse.xunit0.platep)
-let knon  = v(xdut.xdco.xcoarse.xunit0.platen)
-let kbon  = v(xdut.xdco.xcoarse.xunit0.bias)
-let kpoff = v(xdut.xdco.xcoarse.xunit14.platep)
-let knoff = v(xdut.xdco.xcoarse.xunit14.platen)
-let kboff = v(xdut.xdco.xcoarse.xunit14.bias)
+let kpon  = v(xdut.xdco.xcoarse.xunit0_platep)
+let knon  = v(xdut.xdco.xcoarse.xunit0_platen)
+let kbon  = v(xdut.xdco.xcoarse.xunit0_bias)
+let kpoff = v(xdut.xdco.xcoarse.xunit14_platep)
+let knoff = v(xdut.xdco.xcoarse.xunit14_platen)
+let kboff = v(xdut.xdco.xcoarse.xunit14_bias)
 let klevel = v(xdut.xdco.xcoarse.level)
 let coarse_on  = dev(kpon, v(xdut.ct0), knon, 0)
 let coarse_on  = larger(coarse_on, dev(kpon, v(xdut.ct0), 0, 0))
@@ -237,7 +240,7 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let vmax = larger(larger(larger(channel_on, channel_off), larger(coarse_on, coarse_off)), larger(fine_on, fine_off))
+let vmax = larger(larger(channel, larger(coarse_on, coarse_off)), larger(fine_on, fine_off))
 let vmax = larger(vmax, larger(larger(pad, core), larger(mirror, buffer)))
 let vmax = larger(vmax, larger(divider, tspc))
 
@@ -263,8 +266,7 @@ if cm_late > 0
   echo "tank_cm_v = $&cm_late"
 end
 
-echo "channel_on_v = $&channel_on"
-echo "channel_off_v = $&channel_off"
+echo "channel_v = $&channel"
 echo "coarse_on_v = $&coarse_on"
 echo "coarse_off_v = $&coarse_off"
 echo "fine_on_v = $&fine_on"

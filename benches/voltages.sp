@@ -33,7 +33,8 @@ ikick tankp tankn pulse(0 5m 1n 10p 10p 12p 1)      $ 110 fC differential kick
 * Channel 1, coarse 1 and fine 1 give the largest swing that still has one
 * unit of each bank on, so every unit class is seen in both states. Channel 0
 * with every unit off swings 2 mV more and gave the same largest voltage at
-* ff_hot.
+* ff_hot. The row runs channel 62 too, where bit 0's unit, the channel unit
+* that the record can name, is off.
 xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_coded
 + chcode={chcode} ctcode={ctcode} ftcode={ftcode} level={vdd}
 cckv ckv 0 20f

@@ -5,18 +5,19 @@
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
-* The MIMs are 3.57 um square (28 fF) rather than 22 fF, because the switch's
-* off capacitance takes 2.9 fF of the pair and the unit must still step
-* 10.8 fF. The bias resistors are 150 kohm to keep an off unit's Q near 20, so
-* they cannot be shortened without loading the tank. Reasons sit on their own
+* The MIMs are 3.70 um square (30 fF) rather than 22 fF, because the switch's
+* off capacitance and the plate wiring of the drawn bank take a share of the
+* pair, and the unit must still step about 11 fF. The bias resistors are
+* 150 kohm to keep an off unit's Q near 20, so they cannot be shortened
+* without loading the tank. Reasons sit on their own
 * lines, because netgen reads a trailing comment as parameters. The bank
 * carries no wire load, since it is simulated from its extracted layout.
 
 .subckt channel_unit tankp tankn gate bias vss
 
-* MIM pair, 10.8 fF step with the switch off
-xmimp   tankp platep           sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
-xmimn   tankn platen           sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
+* MIM pair, about 11 fF step with the switch off
+xmimp   tankp platep           sky130_fd_pr__cap_mim_m3_1 w=3.70 l=3.70
+xmimn   tankn platen           sky130_fd_pr__cap_mim_m3_1 w=3.70 l=3.70
 
 * switch, unit Q 48 at tt and 41 at ss_cold
 xswitch platep gate platen vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -16,9 +16,9 @@
 
 .subckt coarse_unit tankp tankn ct level vss
 
-* MIM pair, 6.4 fF step with the switch off
-xmimp     tankp platep         sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.80
-xmimn     tankn platen         sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.80
+* MIM pair, 6.4 fF step with the switch off and 7 fF of plate wiring
+xmimp     tankp platep         sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
+xmimn     tankn platen         sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
 
 * switch, unit Q 50 at tt and 41 at ss_cold
 xswitch   platep ct platen vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58

@@ -12,8 +12,7 @@ Design review findings
 
 The plan was reviewed before design started, by reading and hand calculation
 only. Each finding below is a failing case that the reviewers worked through,
-with its fix and the run that covers it. A run named as pending is listed in
-``signoff/pending`` and is printed by every CI run.
+with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +28,7 @@ with its fix and the run that covers it. A run named as pending is listed in
        ff_hot and channel 63 with a 5.5 fF coarse unit.
      - serious
      - Coarse unit of 6.4 fF, budgeted at channel 63 with the kit's MIM law.
-     - ``mod_span`` row, span bench (pending)
+     - ``mod_span`` row, span bench
    * - R2
      - Channel 0 reaches only 2.487 to 2.496 GHz at the high-capacitance
        corner once the MIM law and the inductor's series R are counted.
@@ -41,8 +40,8 @@ with its fix and the run that covers it. A run named as pending is listed in
        because of the tank's curvature.
      - serious
      - Scale from the inverse squares of the counts, which are linear in C.
-     - ``cal_gain_error`` row and a unit test of the formula (pending, with
-       the calibration)
+     - ``cal_gain_error`` row and a unit test of the formula
+       (tests/test_scale_formula.py)
    * - R4
      - The calibration cannot run as drawn: no code gives coarse 0 and
        fine 64, a window can open before the DCO runs, and a dead DCO divides
@@ -50,13 +49,14 @@ with its fix and the run that covers it. A run named as pending is listed in
      - serious
      - The mapper has an override input (built). The calibration waits for
        ckv, discards one window and refuses a bad result with cal_error.
-     - logic bench cases (pending, with the calibration)
+     - ``logic_bench`` row: dead ckv, late start, drift between the Na
+       windows; reset test
    * - R5
      - Rounding each half period of the model's ckv to 1 ps shifts the count
        by about 90 per window and the scale by 3.8%.
      - serious
      - Edge times kept as absolute reals, timescale 1 ps / 1 fs.
-     - known-tone test of the model's ckv (pending, with the model)
+     - known-tone test of the model's ckv (tests/test_dco_model.py)
    * - R6
      - ckv reaches 331 MHz at channel 0 and modulation at the bottom of the
        code range, above the logic's 313 MHz and the divider's rating.
@@ -64,7 +64,7 @@ with its fix and the run that covers it. A run named as pending is listed in
      - Logic timed at 340 MHz, cml_div2 qualified to 2.70 GHz at ss_cold,
        division ratio measured at the highest frequency.
      - ``function`` row (dco bench, channel 0 with all units off), divider
-       bench at 2.70 GHz; ``flow_slack`` pending
+       bench at 2.75 GHz, ``flow_slack`` row
    * - R7
      - A Q5.6 scale and a 9-bit code cannot hold the slow corner's scale or
        its 490 codes.
@@ -85,12 +85,13 @@ with its fix and the run that covers it. A run named as pending is listed in
      - serious
      - Leff and C0 fitted from two anchor transients outside the nine
        compared codes.
-     - ``model_agreement`` row (pending, with the model)
+     - ``model_agreement`` row
    * - R10
      - A two-stage mapper misses 313 MHz with a 5% derate by about 1.5 ns.
      - serious
      - Thresholds registered, three stages (subtract, select, decode).
-     - mapper built in three stages; ``flow_slack`` pending
+     - ``flow_slack`` row. The mapper now has eight stages (design note
+       6.14)
    * - R11
      - fine_dnl at a 2 ps step costs 22 minutes a corner.
      - minor
@@ -119,8 +120,8 @@ with its fix and the run that covers it. A run named as pending is listed in
 ===============================
 
 A second reading of the plan gave three more cases. Each was checked by the
-shortest run that shows it, or, for a part not yet built, written into that
-part's rule below and listed in ``signoff/pending``.
+shortest run that shows it, or, for a part not yet built then, written into
+that part's rule below. All three are built and covered now.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +310,139 @@ runs every case at the model parameters of tt, ss_cold and ff_hot.
      - CPU minutes per bench in the README, from the CI run of commit
        57ceb65: about 135 CPU minutes of simulation, tests and builds, and
        22 minutes of wall time
+
+5. Findings on the calibrated circuit
+=====================================
+
+The calibrated circuit was read by three reviewers who had no part in it (one
+for the circuits and benches, one for the logic, model and flow, one for the
+documents), and four cases were run with the project's own benches at points
+that CI did not use. Each finding is now held by a row, a testbench case or a
+recorded make target that fails on that circuit and passes after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ff_hot, channel 1, coarse 1 and fine 1, en falling: a device of
+       the divide-by-2's reset NAND sees 2.05 V and a channel switch 1.97 V,
+       because the tank's common mode drops and the MIMs drag the nodes with
+       it. The device-voltage record held only the rise of en.
+     - serious
+     - The NAND's series stack has en at the bottom and ready at the top, so
+       the fall of en no longer pulls the inner node below ground under a
+       gate at vdd. Each channel unit has two plate pull-downs, as the
+       coarse unit has. The record holds the fall of en, and a supply ramp
+       is a make target.
+     - ``device_voltage`` row (voltages bench, channels 1 and 62, every
+       corner), 2.049 V on the calibrated circuit at ff_hot, 1.938 V now
+       (design note 7.1). ``make supply-ramp``, recorded in
+       doc/supply_ramp.rst
+   * - X2
+     - cal_start, en low in the first point, then 1 ms bursts of en: each
+       burst restarts the calibration, ch goes to 0 and the banks empty,
+       and cal_done stays low.
+     - serious
+     - An abort by en ends the calibration with cal_done and cal_error high
+       and the scales as they were. Only a new rise of cal_start starts
+       another.
+     - ``logic_bench``: abort then six bursts at channel 40, en glitch in
+       an Nb window. The testbench counts 28 failures at the tt parameters
+       on the calibrated circuit's logic and none now (design note 7.2)
+   * - X3
+     - cal_done rises and the override drops about 0.5 us before the new
+       threshold set reaches the mapper.
+     - medium
+     - The calibration waits in a state of its own until the engine has
+       formed the set from the new scales and the mapper has answered, and
+       a refusal does the same with the default set.
+     - ``logic_bench``: a check at every rise of cal_done
+   * - X4
+     - The cal and inl rows ran on block parameters without the anchor fit,
+       and the fitted model was compared at channel 32 alone.
+     - serious (verification)
+     - The cal bench fits Leff and C0 as the model bench does, from the same
+       stepped transient stopped after its second anchor. The transient
+       goes on to three codes at channel 0 and three at channel 63, and
+       ``model_agreement`` takes the worst of all 15 compared codes. The
+       channel bank enters the model at every code from large-signal runs
+       at three swings, interpolated to each channel's swing.
+     - ``model_agreement`` (figures per channel in the model bench),
+       ``cal_gain_error``, ``inl``
+   * - X5
+     - The divider row took bias_n from an ideal source into a stand-in
+       diode.
+     - medium
+     - The divider bench instantiates tail_mirror from ibias and en, with
+       the core at its balanced point as the tail's load.
+     - ``divider_ratio`` (12 samples, every corner)
+   * - X6
+     - Start-up was shown only at channel 32 with the banks at mid-scale.
+     - medium
+     - Start-up at channel 63 with every coarse and fine unit on, the core
+       drawn and extracted.
+     - ``core_startup`` row of the drawn core's configuration
+   * - X7
+     - A 250 ns ckv stall in an Nc window moves the scale by about 7% with
+       no cal_error, and a cal_start pulse shorter than a reference period
+       is lost.
+     - medium
+     - A Gray count of ckv edges is read every reference period, and a
+       period with fewer than four refuses the result. cal_start sets a
+       flag asynchronously, which holds until its synchroniser has taken it.
+     - ``logic_bench``: a 250 ns stall in an Nc window, a 10 ns request
+   * - X8
+     - The logic fault replaced four operands and the layout fault added a
+       special case for one code.
+     - low
+     - The logic fault puts the fine bank's override in the coarse bank's
+       window (one token). The layout fault joins the fine array's supply
+       straps to the wrong rails (one token).
+     - their faults: ``logic_bench`` and the fine array's ``lvs``
+   * - X9
+     - The flow listed slew, capacitance and fanout violators without
+       counting them.
+     - low
+     - The timing script counts them into ``route_violations``.
+     - ``flow_routed``
+
+6. Findings on the third plan
+=============================
+
+Sections 9 and 10 of the plan's third revision were read by one reviewer by
+hand calculation and a Python model of the MASH. The two findings below bear
+on the drawn tank. The others (a MIM pad, the MASH's timing, its fraction,
+its noise and the mode change) belong to later work and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y2
+     - The pad alone cannot hold 1% at both band edges at every crossing:
+       channel 0 is lowest at ff_hot_rchigh (2.5124 GHz) and channel 63
+       highest at ss_cold_rclow (2.2752 GHz), a ratio of 1.104 where 1.109
+       is needed.
+     - serious
+     - The channel unit grows, and the pad re-centres the band on the
+       extracted tank (design note 7.6).
+     - ``channel_low`` and ``channel_high`` rows, ``make crossed``,
+       recorded in doc/crossed.rst
+   * - Y3
+     - The additions of the plan cost 225 to 230 CPU minutes against 200.
+     - serious
+     - The model's three channels share one transient, the supply ramp is a
+       make target, the coarse bank's record is short, and every addition
+       is costed.
+     - CPU minutes per bench in the README, from the CI run

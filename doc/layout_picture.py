@@ -20,7 +20,8 @@ WIDTH, HEIGHT = 900, 640
 LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # drawn layers worth showing, as (layer, datatype)
-SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)}
+SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20),
+         (70, 44), (71, 20), (71, 44), (72, 20)}
 
 
 def main(gds, png):

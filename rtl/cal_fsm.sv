@@ -112,7 +112,9 @@ module cal_fsm #(
   // en clears its synchroniser asynchronously, so a low pulse shorter than a
   // reference period still reads as en low for at least one period.
   // cal_start sets start_caught asynchronously for the same reason, and the
-  // flag holds until its synchroniser has passed it on.
+  // flag holds until its synchroniser has passed it on. Its reset is taken
+  // on the reference, because synthesis takes one asynchronous load a
+  // register, and the reference runs through the reset.
 
   logic [1:0] en_sync;
   logic [2:0] start_sync;
@@ -125,10 +127,9 @@ module cal_fsm #(
     else             en_sync <= {en_sync[0], 1'b1};
   end
 
-  always_ff @(posedge refclk or posedge cal_start or negedge ref_rst_n) begin
-    if (!ref_rst_n)         start_caught <= 1'b0;
-    else if (cal_start)     start_caught <= 1'b1;
-    else if (start_sync[1]) start_caught <= 1'b0;
+  always_ff @(posedge refclk or posedge cal_start) begin
+    if (cal_start)                        start_caught <= 1'b1;
+    else if (!ref_rst_n || start_sync[1]) start_caught <= 1'b0;
   end
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin

@@ -136,3 +136,41 @@ def test_bank_file_missing_a_code_fails(tmp_path):
     (tmp_path / "model_banks.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasurementError, match="bank 0 has 126 rows"):
         model_params.read_banks(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Channel bank table
+# ----------------------------------------------------------------------------
+
+def test_channel_table_reads_femtofarads_in_code_order(tmp_path):
+    path = tmp_path / "channel_cap.txt"
+    path.write_text("".join(f"{code} {190 + 10.5 * code}\n" for code in range(64)))
+    table = model_params.read_channel_table(path)
+    assert table[0] == pytest.approx(190e-15, rel=1e-12)
+    assert table[63] == pytest.approx((190 + 10.5 * 63) * 1e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("codes, message", [
+    (list(range(63)), "codes 0 to 63"),
+    ([1, 0] + list(range(2, 64)), "codes 0 to 63"),
+    (list(range(63)) + [62], "codes 0 to 63"),
+])
+def test_channel_table_with_codes_missing_or_swapped_fails(tmp_path, codes, message):
+    path = tmp_path / "channel_cap.txt"
+    path.write_text("".join(f"{code} {190 + code}\n" for code in codes))
+    with pytest.raises(MeasurementError, match=message):
+        model_params.read_channel_table(path)
+
+
+def test_channel_table_that_falls_fails(tmp_path):
+    path = tmp_path / "channel_cap.txt"
+    path.write_text("".join(f"{code} {900 - 10 * code}\n" for code in range(64)))
+    with pytest.raises(MeasurementError, match="does not grow"):
+        model_params.read_channel_table(path)
+
+
+def test_garbled_channel_table_fails(tmp_path):
+    path = tmp_path / "channel_cap.txt"
+    path.write_text("0 190\n1 abc\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        model_params.read_channel_table(path)

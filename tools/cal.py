@@ -5,15 +5,15 @@
 """Gain error and full-code INL after start-up calibration.
 
 The model's parameters are made as the model bench makes them: block runs at
-the corner (model_params.py), with Leff and C0 fitted to the two anchors of a
-stepped oscillator transient at channel 32 (model.py). This bench's
-transient holds the two anchors alone, each phase as long as in the model
-bench. The model and the whole logic then run in Icarus: one calibration,
-then every channel code with every modulation code in range. The gain error at a channel
-is |scale(ch) / r(ch) - 1|, with r(ch) the model's coarse unit over its fine
-unit at that channel's swing, and the figure is the worst channel. The INL is
-the largest distance of the carrier from the line through the two end codes
-of the range, as a share of the range, at the worst channel.
+the corner (model_params.py), with Leff and C0 fitted to the two anchors of
+the model bench's stepped transient (model.py), stopped here after its
+second anchor. The model and the whole logic then run in Icarus: one
+calibration, then every channel code with every modulation code in range.
+The gain error at a channel is |scale(ch) / r(ch) - 1|, with r(ch) the
+model's coarse unit over its fine unit at that channel's swing, and the
+figure is the worst channel. The INL is the largest distance of the carrier
+from the line through the two end codes of the range, as a share of the
+range, at the worst channel.
 """
 
 import os
@@ -143,8 +143,7 @@ def main():
 
     try:
         blocks = model_params.build(folder)
-        anchors = [model.LOW_ANCHOR, model.HIGH_ANCHOR]
-        parameters, path, _, _ = model.fitted(folder, vdd, corner, anchors, blocks)
+        parameters, path, _, _ = model.fitted(folder, vdd, corner, blocks, len(model.sequence()))
         result = simulate(folder, path)
 
         ratio = np.array(parameters.coarse) / np.array(parameters.fine)

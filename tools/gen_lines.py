@@ -8,7 +8,7 @@ import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CHANNEL_BITS, COARSE, FINE = 6, 15, 64
-SEQUENCE = 11
+SEQUENCE = 17
 
 
 def wrap(words, width=88):
@@ -81,22 +81,27 @@ def stepped(channel, coarse, fine):
 
 
 def sequenced(channel, coarse, fine):
-    """DCO whose coarse and fine codes step through eleven pairs at set times."""
+    """DCO whose channel, coarse and fine codes step through a list at set times."""
     phases = range(1, SEQUENCE + 1)
     out = [
-        ".subckt dco_sequenced vdd vss ibias en bufp bufn ckv tankp tankn chcode=0",
+        ".subckt dco_sequenced vdd vss ibias en bufp bufn ckv tankp tankn",
+        wrap([f"channel{phase}=0" for phase in phases]),
         wrap([f"coarse{phase}=0" for phase in phases]),
         wrap([f"fine{phase}=0" for phase in phases]),
         wrap([f"time{phase}={10 * phase}n" for phase in phases[1:]] + ["level=1.8"]),
         "xdco vdd vss ibias en",
         wrap(channel + coarse + fine + ["bufp", "bufn", "ckv", "tankp", "tankn", "dco"]),
-        "",
-        "* Channel bits, binary",
     ]
-    for bit, name in enumerate(channel):
-        out += [f"v{name} {name}_drive vss {bit_value('chcode', bit)}", f"r{name} {name}_drive {name} 1k"]
 
-    out += ["", f"* Coarse and fine lines, {SEQUENCE} codes in turn with 50 ps edges"]
+    out += ["", f"* Channel bits, then coarse and fine lines, {SEQUENCE} codes in turn with 50 ps edges"]
+    for bit, name in enumerate(channel):
+        levels = [bit_value(f"channel{phase}", bit) for phase in phases]
+        points = [f"0 {levels[0]}"]
+        for phase in phases[1:]:
+            points.append(f"{{time{phase}}} {levels[phase - 2]} {{time{phase}+50p}} {levels[phase - 1]}")
+        out.append(f"v{name} {name}_drive vss pwl(")
+        out.append(wrap(points + [")"]))
+        out.append(f"r{name} {name}_drive {name} 1k")
     for lines, code in ((coarse, "coarse"), (fine, "fine")):
         for line, name in enumerate(lines):
             levels = [f"{{{code}{phase} > {line} ? level : 0}}" for phase in phases]

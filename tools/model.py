@@ -2,13 +2,14 @@
 # ============================================================================
 # model.py : dco_model against one stepped oscillator transient
 # ============================================================================
-"""Largest model error against the transistors at nine modulation codes.
+"""Largest model error against the transistors at channels 0, 32 and 63.
 
 The block runs of model_params.py give the banks and each channel's fine
 unit. One whole-oscillator transient at channel 32 then steps the code
 lines through a low anchor (every unit off), nine modulation codes and a
-high anchor (every unit on). Leff and C0 are fitted to the two anchors, and
-dco_model runs in Icarus at the nine codes.
+high anchor (every unit on), and goes on to three of the nine codes at
+channel 0 and at channel 63. Leff and C0 are fitted to the two anchors, and
+dco_model runs in Icarus at every code but the anchors.
 """
 
 import dataclasses
@@ -29,6 +30,7 @@ from freq import MeasurementError
 
 NS = 1e-9
 CHANNEL = 32
+OTHER_CHANNELS = (0, 63)
 COARSE, FINE = 15, 64
 
 # Nine modulation codes spread evenly between the anchors, mapped as the
@@ -42,6 +44,10 @@ LOW_ANCHOR, HIGH_ANCHOR = (0, 0), (COARSE, FINE)
 FIRST_PHASE_NS = 30
 PHASE_NS = 7
 PERIODS = 8
+
+# A new channel moves the swing, and the buffer's input bias follows it
+# through its coupling capacitors, so the first phase at each is longer.
+CHANNEL_PHASE_NS = 25
 
 # Settling: the two halves of a window must agree this well.
 SETTLED_HZ = 50e3
@@ -71,20 +77,43 @@ def modulation_codes(count=9, scale_q6=SCALE_Q6):
     return [mapped(round(index * top / (count + 1)), scale_q6) for index in range(1, count + 1)]
 
 
-def phase_ends(codes):
-    return [FIRST_PHASE_NS + PHASE_NS * index for index in range(len(codes))]
-
-
 def sequence():
+    """Codes at channel 32, from anchor to anchor."""
     return [LOW_ANCHOR] + modulation_codes() + [HIGH_ANCHOR]
+
+
+def other_codes():
+    """The first, middle and last of the nine codes, run at the other channels."""
+    codes = modulation_codes()
+    return [codes[0], codes[len(codes) // 2], codes[-1]]
+
+
+def phases():
+    """(channel, coarse, fine) of every phase of the transient."""
+    steps = [(CHANNEL, *code) for code in sequence()]
+    for channel in OTHER_CHANNELS:
+        steps += [(channel, *code) for code in other_codes()]
+    return steps
+
+
+def phase_ends():
+    ends, steps = [], phases()
+    for index, (channel, _, _) in enumerate(steps):
+        if index == 0:
+            ends.append(FIRST_PHASE_NS)
+        else:
+            ends.append(ends[-1] + (PHASE_NS if channel == steps[index - 1][0] else CHANNEL_PHASE_NS))
+    return ends
 
 
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
 
-def transient(folder, vdd, common_mode, codes):
-    """Tank frequency at the end of every phase, and the swing at the middle code.
+def transient(folder, vdd, common_mode, count=None):
+    """Tank frequency at the end of each of the first count phases (all by
+    default), and the swing at the middle code of channel 32. A shorter
+    record has the same stimulus and stops earlier.
 
     The tank starts at the common mode that the block runs predict. The
     buffer's input bias settles through its coupling capacitors with a time
@@ -92,26 +121,23 @@ def transient(folder, vdd, common_mode, codes):
     10 kHz. From the tank's idle level (0.28 V at tt) the carrier still fell
     by 200 kHz after 30 ns and by 10 kHz after 90 ns.
     """
-    ends = phase_ends(codes)
-    settings = [f"coarse{index}={coarse} fine{index}={fine}" for index, (coarse, fine) in enumerate(codes, 1)]
+    steps, ends = phases(), phase_ends()
+    count = len(steps) if count is None else count
+    settings = [f"channel{index}={channel} coarse{index}={coarse} fine{index}={fine}"
+                for index, (channel, coarse, fine) in enumerate(steps, 1)]
     times = [f"time{index}={end}n" for index, end in enumerate(ends[:-1], 2)]
-    # phases past the last code hold it, after the record's end
-    times += [f"time{index}={ends[-1] + index}n" for index in range(len(codes) + 1, len(sequence()) + 1)]
-    settings += [f"coarse{index}={codes[-1][0]} fine{index}={codes[-1][1]}"
-                 for index in range(len(codes) + 1, len(sequence()) + 1)]
-    instance = ("xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_sequenced chcode={channel}\n"
+    instance = ("xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_sequenced\n"
                 "+ {settings}\n+ {times} level={vdd}\n"
                 ".ic v(tankp)={level:.4f} v(tankn)={level:.4f}").format(
-        channel=CHANNEL, settings=" ".join(settings), times=" ".join(times), vdd=vdd, level=common_mode)
-    text = deck.oscillator("model codes, one stepped transient", vdd, instance, ends[-1], "model",
+        settings="\n+ ".join(settings), times=" ".join(times), vdd=vdd, level=common_mode)
+    text = deck.oscillator("model codes, one stepped transient", vdd, instance, ends[count - 1], "model",
                            {"vp": "v(tankp)", "vn": "v(tankn)"})
     deck.run(text, "model", folder)
     time, positive, negative = post.load(str(pathlib.Path(folder) / "model.dat"), "vp", "vn")
 
     difference = positive - negative
-    windows = [settled_swing(time, difference, end) for end in ends]
-    carriers = [settled_frequency(time, difference, end) for end in ends]
-    start, stop = windows[len(codes) // 2]
+    carriers = [settled_frequency(time, difference, end) for end in ends[:count]]
+    start, stop = settled_swing(time, difference, ends[len(sequence()) // 2])
     return np.array(carriers), tank_swing.side_figures(time, positive, negative, start, stop)
 
 
@@ -168,10 +194,12 @@ def fit_anchors(parameters, low, high, codes=(LOW_ANCHOR, HIGH_ANCHOR), channel=
 
 
 def model_frequencies(folder, parameter_path, codes, channel=CHANNEL):
-    """Tank frequency of dco_model at each code, run in Icarus."""
+    """Tank frequency of dco_model at each code, run in Icarus. A code is a
+    (coarse, fine) pair at channel, or a (channel, coarse, fine) triple."""
     folder = pathlib.Path(folder)
     image, code_path = folder / "dco_model_codes.vvp", folder / "model_codes.txt"
-    code_path.write_text("".join(f"{channel} {coarse} {fine}\n" for coarse, fine in codes))
+    triples = [code if len(code) == 3 else (channel, *code) for code in codes]
+    code_path.write_text("".join(f"{number} {coarse} {fine}\n" for number, coarse, fine in triples))
     build = subprocess.run(["iverilog", "-g2012", "-s", "dco_model_codes", "-o", str(image),
                             str(deck.ROOT / "rtl" / "dco_model.sv"), str(deck.ROOT / "tb" / "dco_model_codes.sv")],
                            capture_output=True, text=True, check=False)
@@ -211,15 +239,16 @@ def worst_error(model, transistors):
     return float(np.max(np.abs(model - transistors)))
 
 
-def fitted(folder, vdd, corner, codes, blocks):
-    """The block parameters with Leff and C0 fitted to the anchors of one
-    stepped transient through codes, which start and end with the anchors.
+def fitted(folder, vdd, corner, blocks, count=None):
+    """The block parameters with Leff and C0 fitted to the anchors of the
+    stepped transient, and the carrier of each of its first count phases.
     Every bench that uses the model takes its parameters from here."""
     parameters = dataclasses.replace(blocks)
-    carriers, swing = transient(folder, vdd, parameters.common_mode[CHANNEL], codes)
-    if np.any(np.diff(carriers) >= 0):
+    carriers, swing = transient(folder, vdd, parameters.common_mode[CHANNEL], count)
+    anchors = len(sequence())
+    if np.any(np.diff(carriers[:anchors]) >= 0):
         raise MeasurementError("the carrier does not fall through the codes")
-    parameters.leff, parameters.c0 = fit_anchors(parameters, carriers[0], carriers[-1])
+    parameters.leff, parameters.c0 = fit_anchors(parameters, carriers[0], carriers[anchors - 1])
     path = pathlib.Path(folder) / "dco_model.txt"
     model_params.write(parameters, path, f"dco_model parameters, corner {corner}, anchors fitted")
     return parameters, path, carriers, swing
@@ -242,15 +271,22 @@ def main():
         blocks = model_params.build(folder)
         fast = blocks.frequency(CHANNEL, *LOW_ANCHOR)
 
-        parameters, path, carriers, swing = fitted(folder, vdd, corner, sequence(), blocks)
-        ratio = bank_ratio(sequence(), carriers)
+        parameters, path, carriers, swing = fitted(folder, vdd, corner, blocks)
+        anchors = len(sequence())
+        ratio = bank_ratio(sequence(), carriers[:anchors])
 
-        model = model_frequencies(folder, path, modulation_codes())
-        worst = worst_error(model, carriers[1:-1])
+        # every phase but the two anchors
+        compared = [index for index in range(len(phases())) if index not in (0, anchors - 1)]
+        model = model_frequencies(folder, path, [phases()[index] for index in compared])
+        errors = np.abs(model - np.array(carriers)[compared])
+        worst = worst_error(model, np.array(carriers)[compared])
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    for channel in (CHANNEL, *OTHER_CHANNELS):
+        mine = [error for index, error in zip(compared, errors) if phases()[index][0] == channel]
+        print(f"error_channel{channel}_khz = {max(mine) / 1e3:.6g}")
     print(f"error_khz = {worst / 1e3:.6g}")
     print(f"swing_transistors_v = {swing['swing_v']:.6g}")
     print(f"swing_model_v = {parameters.swing[CHANNEL]:.6g}")

@@ -8,8 +8,9 @@ No whole-oscillator transient is run. Leff comes from the lone inductor,
 C0 from the small-signal capacitance of the whole oscillator held at the
 tank common mode, the banks from their own decks, and the tank swing at
 each channel from a describing function of the core's DC currents against
-the tank's passive loss at that channel's frequency. The fine units are
-run large-signal at three swings and interpolated to each channel's swing.
+the tank's passive loss at that channel's frequency. The fine units and the
+channel bank at every code are run large-signal at three swings and
+interpolated to each channel's swing.
 
 Against whole-oscillator transients at tt, ss_cold and ff_hot (the model
 bench at channel 32, and the recorded tank swing at both band ends), the
@@ -347,6 +348,30 @@ def fine_unit(folder, amplitude, common_mode):
 
 
 # ----------------------------------------------------------------------------
+# Channel bank
+# ----------------------------------------------------------------------------
+
+def channel_table(folder, amplitude, common_mode):
+    """Large-signal capacitance of the channel bank at every code, from the
+    bank's own step deck."""
+    path = deck.ROOT / "benches" / "channel_step.sp"
+    text = with_params(path.read_text(), {"amp": amplitude, "cm": common_mode})
+    deck.run(text, "model_channel", folder)
+    return read_channel_table(pathlib.Path(folder) / "channel_cap.txt")
+
+
+def read_channel_table(path):
+    """Capacitance in farads at codes 0 to 63, which must rise from code 0 to 63."""
+    table = read_table(path, 2)
+    if len(table) != CHANNELS or list(table[:, 0]) != list(range(CHANNELS)):
+        raise MeasurementError(f"{path}: codes 0 to {CHANNELS - 1} expected, each once and in order")
+    capacitance = table[:, 1] * 1e-15
+    if not capacitance[-1] > capacitance[0]:
+        raise MeasurementError(f"{path}: the bank does not grow from code 0 to code {CHANNELS - 1}")
+    return capacitance
+
+
+# ----------------------------------------------------------------------------
 # Assembly
 # ----------------------------------------------------------------------------
 
@@ -373,30 +398,46 @@ def build(folder):
     for name in ("model_tank.sp", "model_banks.sp", "model_core.sp"):
         deck.run_file(f"benches/{name}", folder)
     return derive(read_tank(folder), read_banks(folder), read_core(folder),
-                  lambda swing, level: fine_unit(folder, swing, level))
+                  lambda swing, level: fine_unit(folder, swing, level),
+                  lambda swing, level: channel_table(folder, swing, level))
 
 
-def derive(tank, banks, core, fine_step):
-    """Parameters from the block results; fine_step(swing, level) runs the fine array."""
+def derive(tank, banks, core, fine_step, channel_step):
+    """Parameters from the block results. fine_step(swing, level) runs the
+    fine array and channel_step(swing, level) the channel bank at every code,
+    large-signal.
+
+    C0 is the small-signal capacitance of everything but the inductor and the
+    channel bank. The channel bank then enters at each channel's own swing,
+    because its off units' junctions follow the swing that the MIMs couple
+    onto them."""
     leff = tank.leff()
-    channel = banks.channel_capacitance()
-    c0 = float(tank.fixed_capacitance(CENTRE_HZ) - channel[0])
+    small = banks.channel_capacitance()
+    c0 = float(tank.fixed_capacitance(CENTRE_HZ) - small[0])
     coarse = float(banks.coarse_unit())
 
-    # Swings with no fine capacitance pick the three fine runs. Two passes
-    # with the fine units in place then move each swing by a few millivolts.
-    swings, levels = channel_swings(tank, banks, core, leff, c0, channel, coarse, np.zeros(CHANNELS))
+    # Swings with no fine capacitance pick the three fine and channel runs.
+    # Two passes with the runs' capacitances in place then move each swing by
+    # a few millivolts.
+    swings, levels = channel_swings(tank, banks, core, leff, c0, small, coarse, np.zeros(CHANNELS))
     run_swings = np.linspace(swings.min(), swings.max(), 3)
     if run_swings[-1] - run_swings[0] < 3 * SWING_SLACK_V:
         run_swings = swings.mean() + np.array([-1.5, 0, 1.5]) * SWING_SLACK_V
     run_levels = np.interp(run_swings, *sorted_pairs(swings, levels))
     steps = np.array([fine_step(swing, level) for swing, level in zip(run_swings, run_levels)])
     curve = np.polyfit(run_swings, steps, 2)
+    tables = np.array([channel_step(swing, level) for swing, level in zip(run_swings, run_levels)])
+    code_curves = [np.polyfit(run_swings, tables[:, code], 2) for code in range(CHANNELS)]
+
+    def channel_at(swings):
+        return np.array([np.polyval(code_curves[code], swing) for code, swing in enumerate(swings)])
 
     fine = np.polyval(curve, swings)
+    channel = channel_at(swings)
     for _ in range(2):
         swings, levels = channel_swings(tank, banks, core, leff, c0, channel, coarse, fine)
         fine = np.polyval(curve, swings)
+        channel = channel_at(swings)
     if swings.min() < run_swings[0] - SWING_SLACK_V or swings.max() > run_swings[-1] + SWING_SLACK_V:
         raise MeasurementError("a channel's swing moved outside the fine runs")
 
