@@ -188,6 +188,20 @@ record-params:
 	    cat $(SWEEPS)/params/spec/cal/$$corner/dco_model.txt; } > tests/cases/model_$$corner.txt || exit 1; \
 	done
 
+# results table of the datasheet and the README, from the spec tables of a
+# whole sign-off run (RESULTS_FROM, a project folder that holds build/signoff)
+RESULTS_FROM ?= .
+RESULTS_RUN  ?=
+CONFIG_NAMES := $(basename $(notdir $(CONFIGS)))
+TABLES       := $(foreach name,$(CONFIG_NAMES),$(RESULTS_FROM)/build/signoff/$(name)/spec/table.md)
+
+.PHONY: results
+
+results:
+	test -n "$(RESULTS_RUN)"
+	$(PYTHON) doc/results_table.py --run "$(RESULTS_RUN)" $(TABLES) > doc/datasheet_results.rst
+	$(PYTHON) doc/results_table.py --run "$(RESULTS_RUN)" --readme README.md $(TABLES)
+
 # datasheet curves: the model parameters and the tt calibration come from
 # make model-params, start-up and DNL from runs of their own benches
 .PHONY: plots

@@ -3,10 +3,13 @@ model_core : DC currents of the lone core and of the tail mirror
 * model_core.sp : core currents over both tank nodes and the tail voltage
 * ============================================================================
 * The tail is held at each voltage in turn while both tank nodes sweep
-* -0.3 to 1.5 V, so that a trough below ground is covered. Rows of model_core.txt hold the two tank voltages, the tail
-* voltage, the currents that the core drives into each tank node and the
-* current that it draws from the tail. model_mirror.txt holds the mirror's
-* output current against its drain voltage.
+* -0.3 to 1.5 V, so that a trough below ground is covered. Rows of
+* model_core.txt hold the two tank voltages, the tail voltage, the currents
+* that the core drives into each tank node and the current that it draws
+* from the tail. model_mirror.txt holds the mirror's output current against
+* its drain voltage. The drawn core is extracted finger by finger, 168
+* devices against the schematic's 4, so the grid is 50 mV on the tank nodes
+* and 100 mV on the tail: at 25 and 50 mV it took 8 minutes a corner.
 
 vdd vdd 0 {vdd}
 
@@ -39,7 +42,7 @@ set appendwrite
 let level = 0.9
 while level < top
   alter vtail dc = $&level
-  dc vcorep -0.3 1.5 0.025 vcoren -0.3 1.5 0.025
+  dc vcorep -0.3 1.5 0.05 vcoren -0.3 1.5 0.05
   let positive = v(corep)
   let negative = v(coren)
   let tail_level = v(tail)
@@ -48,7 +51,7 @@ while level < top
   let from_tail = -i(vtail)
   wrdata model_core.txt positive negative tail_level into_p into_n from_tail
   destroy
-  let level = level + 0.05
+  let level = level + 0.1
 end
 .endc
 

@@ -574,3 +574,91 @@ The calibration only ever empties or fills a bank, and a general unit count
 under the override would need its own select path in the mapper's third
 stage. The override now carries one bit a bank, and the mapper sets the
 coarse lines and the fine range's end flags from them.
+
+7. Review repairs and the drawn tank
+====================================
+
+7.1 Devices past their rating at turn-off
+-----------------------------------------
+
+When en falls, the tail stops and the tank's common mode drops by about
+0.15 V in 1.5 ns. In the divide-by-2's reset NAND, en drove the upper device
+of the series stack, whose channel charge pulled the inner node to -0.16 V
+under the lower device's gate at vdd, 2.05 V across it at ff_hot. The MIMs of
+an on channel unit pulled its plates below ground through the 150 kohm bias
+alone, 1.97 V across the switch. en now drives the lower device of the stack
+and ready the upper, and each channel unit has two 0.42 um plate pull-downs
+gated by its bit, as the coarse unit has. The voltages testbench records the
+fall of en at 16 ns: 2.049 V on the calibrated circuit at ff_hot, 1.938 V
+after the fix (a run outside CI, schematic banks).
+
+7.2 Calibration abort, handover, stalls and short requests
+----------------------------------------------------------
+
+An abort by en used to keep the request, so every later burst of en
+restarted the calibration, forced channel 0 and emptied the banks. It now
+ends the calibration with cal_done and cal_error high and the scales as they
+were. cal_done used to rise, and the override to drop, as the scales were
+stored, about half a microsecond before the engine had handed the new set to
+the mapper. The sequence now waits in a state of its own until the engine
+has formed the set from the new scales and the mapper has answered, and a
+refusal waits in the same way for the default set. A stopped ckv cannot
+answer, so that wait also ends when ckv is dead. A stall of ckv inside a
+window went unseen for 8 reference periods. A 4-bit Gray count of ckv edges
+is now read every reference period, and a period with fewer than 4 edges
+refuses the result. The logic testbench with the new cases counted 28
+failures at the tt parameters on the calibrated circuit's logic, and none
+on the repaired logic at any corner's parameters.
+
+7.3 One asynchronous load a register
+------------------------------------
+
+The register that catches a short cal_start was first written with an
+asynchronous set from cal_start and an asynchronous reset. The flow's
+SystemVerilog front end refused it (multiple asynchronous loads). Its reset
+is now taken on the reference clock, which runs through the reset, so the
+register is clear before the reset synchroniser lets go.
+
+7.4 Anchors of the cal bench
+----------------------------
+
+The cal bench first fitted Leff and C0 to a transient that held the two
+anchors alone. From every unit off to every unit on is a step of about
+60 MHz, and the carrier then drifted by 60 kHz between the halves of the
+measuring window, over the 50 kHz that a settled phase allows. The cal bench
+now runs the model bench's own transient and stops it after the second
+anchor, so both benches fit the same two phases.
+
+7.5 Settling of the coarse bank's record
+----------------------------------------
+
+With 1.5 periods of settling a code, the coarse bank's steps alternated by
+about 1% with the code, in the same pattern on the schematic as on the
+layout, and the first drawn bank read 1.62 to 2.03% under mismatch. A unit's
+bias inverter kicks the shared off level, which settles through 5 kohm and
+0.5 pF in about 2.5 ns. At 9.5 periods a code the same layout read 0.75%
+without mismatch, most of it at the units next to the dummy ring.
+
+7.6 Plate wiring of the drawn banks
+-----------------------------------
+
+Extraction put about 6.9 fF of wiring on each plate of the coarse bank, which
+lowered the unit's large-signal step from 6.46 to 5.59 fF, and the span at
+ff_hot fell to 37.3 MHz. The coarse unit's MIMs grew from 2.80 to 2.96 um,
+the plates now enter their resistors at the segment nearest the unit, and
+grounded shields run between the columns. The step is 6.50 fF and the
+largest departure of a unit from the mean 0.97% under mismatch. The channel
+bank's plates carried about 13.6 fF each, the bank read 381 fF with every
+unit off against 192 fF on the schematic, and the unit step fell from 10.8
+to 9.6 fF. Its MIMs grew from 3.57 to 3.70 um and its plate wiring was cut.
+
+7.7 Channel steps measured code by code
+---------------------------------------
+
+The first channel bank record turned the bits on one after another and
+added each bit's step, which assumes that the units do not interact. On the
+drawn bank a unit's plates couple to its neighbours' plates, so a bit's
+step depends on which other bits are on. Added that way, the step from code
+31 to 32 read 17.5 MHz at ss_cold. Each code now gets a transient of its own
+from its own operating point, and the same step reads 8.6 MHz. The model
+takes the channel bank from the same record.

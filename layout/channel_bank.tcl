@@ -3,25 +3,25 @@
 # ============================================================================
 
 # Coordinates are in um. A unit is drawn about its own vertical axis, with y
-# running up from its lower edge. The MIM grid sits between two bias resistor
-# fields, and the bias inverters and the off level lie at the bottom.
+# running up from its lower edge. The bias resistors run out of the MIM grid
+# in the channels between its columns, and the bias inverters and the off
+# level lie at the bottom.
 
 snap internal
 
 set pitch_y    9.83
 set grid       10
-set mim_x      3.3
+set mim_x      4.5
 set mim_y      7.795
 set down_x     2.15
 set down_y     1.105
 set switch_y   4.395
-set track_in   [expr {$mim_x + 3.445}]
-set track_step 0.42
-set jog_step   0.42
+set lane_in    [expr {$mim_x + 2.9}]
+set lane_step  0.83
 set ch_y0      1.33
 set ch_step    0.62
-set jog_top    -1.0
-set segment    75
+set bias_l     150
+set bias_top   -9.0
 set out        build/gds/channel_bank.gds
 
 source layout/draw.tcl
@@ -57,7 +57,8 @@ proc vwire {layer x y1 y2 half} {
 # ----------------------------------------------------------------------------
 # Every transistor has its own guard ring, which is its body tap. The switch's
 # and the pull-downs' rings carry first metal on their lower side only, which
-# lies on the row's vss rail.
+# lies on the row's vss rail. The bias resistors are drawn without a ring, so
+# that neighbouring lanes share their implants at the generator's own pitch.
 
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.70 l 3.70]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
@@ -68,6 +69,22 @@ set inverter_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1 viagb 100]
 set inverter_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 full_metal 1 viagt 100]
+
+# Each bias resistor is folded once into a plate segment, which runs from its
+# unit down the channel, and a bias segment, which comes back up under the
+# column and ends just below the grid. Both lengths depend on the distance,
+# the number of rows between the unit and the field. The plate segment is cut
+# to a 10 nm step, so that both segments are centred on the 5 nm grid.
+for {set distance 1} {$distance <= 4} {incr distance} {
+    set head [expr {$distance * $pitch_y + $mim_y}]
+    set down_l($distance) [format %.2f [expr {floor(50 * ($head - $bias_top + $bias_l)) / 100}]]
+    set up_l($distance)   [format %.2f [expr {$bias_l - $down_l($distance)}]]
+    foreach segment {down up} {
+        set length [set ${segment}_l($distance)]
+        set ${segment}_res($distance) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+            w 0.35 l $length nx 1 guard 0]
+    }
+}
 set level_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 16 l 16]
 set level_top [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 9 nx 1 viagl 100]
@@ -93,15 +110,18 @@ place $switch    switch 0 $switch_y
 place $pull_down downp  [expr {-$down_x}] $down_y
 place $pull_down downn  $down_x           $down_y
 
+# The tankn plate meets the switch 1.2 um lower than the tankp plate, so
+# that the two second-metal links do not face each other across the switch.
 foreach side {-1 1} {
     # bottom plate to the switch, two cuts a via for the switch's current
     set plate_x [expr {$side * ($mim_x - 1.7)}]
-    foreach y [list [expr {$mim_y - 0.4}] [expr {$mim_y + 0.1}]] {
+    set link_y  [expr {$side < 0 ? $mim_y : $mim_y - 1.2}]
+    foreach y [list [expr {$link_y - 0.4}] [expr {$link_y + 0.1}]] {
         via2 $plate_x $y
         via1 [expr {$side * 0.28}] $y
     }
-    rect metal2 [expr {min($plate_x, $side * 0.28) - 0.185}] [expr {$mim_y - 0.585}] \
-        [expr {max($plate_x, $side * 0.28) + 0.185}] [expr {$mim_y + 0.285}]
+    rect metal2 [expr {min($plate_x, $side * 0.28) - 0.185}] [expr {$link_y - 0.585}] \
+        [expr {max($plate_x, $side * 0.28) + 0.185}] [expr {$link_y + 0.285}]
 
     # pull-down drain to the switch, source to its ring
     set x [expr {$side * $down_x}]
@@ -180,22 +200,18 @@ foreach pair $pairs {
 # Grid
 # ----------------------------------------------------------------------------
 # A flipped unit has its tankp capacitor on the right, so that neighbouring
-# columns face each other with plates of one side. Every real column carries
-# its resistor wires in channels on both sides, one track per unit, each
-# reached by its plate's third metal over the inner tracks. The lower half of
-# the grid runs down to the resistor field under it and the upper half up to
-# the mirrored field over it, which halves both the length of the plate wires
-# and their number in a channel.
-#
-# A track's distance is the number of rows it runs to its field. Tracks of
-# odd distance take the inner places and those of even distance the outer
-# ones, so that bit 5's wires lie side by side and switch together. Within
-# each half the order is far, near, next far, next near from the inside out,
-# because two tracks run side by side only as far as the nearer one, and this
-# order pairs every long wire with a short one. The outermost plate wires keep
-# the kit's spacing from the neighbouring column's capacitors.
+# columns face each other with plates of one side. Every plate takes its bias
+# resistor's head straight beside its capacitor, and the resistor runs down
+# the channel into the field under the grid, or up into the mirrored field
+# over it for the upper half, where it folds back under its column. A plate
+# wire is then a few micrometres long and meets no other plate, and only the
+# quiet bias end of a resistor reaches the bias lines. A resistor's lane is
+# set by its distance, the nearest innermost. A plate wire then crosses no
+# other resistor, because every lane inside its own starts in a row nearer
+# the field.
 
-set channel_edge [expr {$track_in + 3 * $track_step + 0.165}]
+set lane_out     [expr {$lane_in + 3 * $lane_step}]
+set lane_edge    [expr {$lane_out + 0.635}]
 set dummy_edge   [expr {$mim_x + 2.78}]
 set half         [expr {$grid / 2}]
 
@@ -212,10 +228,11 @@ proc distance {row} {
 set x 0
 for {set column 0} {$column < $grid} {incr column} {
     if {$column > 0} {
-        set left  [expr {[real_column [expr {$column - 1}]] ? $channel_edge : $dummy_edge}]
-        set right [expr {[real_column $column] ? $channel_edge : $dummy_edge}]
-        set space [expr {[real_column [expr {$column - 1}]] && [real_column $column] ? 0.4 : 1.15}]
-        set x [expr {$x + $left + $space + $right}]
+        if {[real_column [expr {$column - 1}]] && [real_column $column]} {
+            set x [expr {$x + 2 * $lane_out + $lane_step}]
+        } else {
+            set x [expr {$x + $lane_edge + 1.15 + $dummy_edge}]
+        }
     }
     set column_x($column) $x
 }
@@ -224,6 +241,8 @@ set grid_right [expr {$column_x([expr {$grid - 1}]) + $dummy_edge}]
 set grid_top   [expr {$grid * $pitch_y}]
 
 # The upper field mirrors the lower one about the middle of the tank vias.
+# Both heads of a resistor carry a via, and the one on the plate lies at the
+# plate wire's height.
 set mirror_y [expr {($grid - 1) * $pitch_y + 2 * $mim_y}]
 
 proc field_y {field y} {
@@ -237,41 +256,23 @@ proc field_rect {layer field x1 y1 x2 y2} {
     rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
-load channel_bank
+# bias lines, level with the resistors' bias ends
+proc bias_y {bit} {
+    return [expr {-8.0 - $bit * 0.62}]
+}
 
-# x and bit of every plate wire, by field and by the gap it comes down
-array set tracks {}
+# fold of a resistor, head to head
+proc fold_y {distance} {
+    global pitch_y mim_y down_l
+    return [expr {$distance * $pitch_y + $mim_y - $down_l($distance) - 2.0}]
+}
+
+load channel_bank
 array set ch_left {}
 
 for {set column 0} {$column < $grid} {incr column} {
     set flip [expr {$column % 2}]
     set x $column_x($column)
-
-    # track of each unit, counted from the inside
-    foreach rows_of_field [list [list 1 $half] [list $half [expr {$grid - 1}]]] {
-        lassign $rows_of_field first last
-        set position 0
-        foreach parity {1 0} {
-            set rows {}
-            for {set row $first} {$row < $last} {incr row} {
-                if {[distance $row] % 2 == $parity && [real_column $column]
-                        && $bit_at([expr {$row - 1}],[expr {$column - 1}]) ne "spare"} {
-                    lappend rows [list [distance $row] $row]
-                }
-            }
-            set rows [lsort -integer -index 0 $rows]
-            while {[llength $rows] > 0} {
-                set track_of([lindex $rows end 1]) $position
-                set rows [lrange $rows 0 end-1]
-                incr position
-                if {[llength $rows] > 0} {
-                    set track_of([lindex $rows 0 1]) $position
-                    set rows [lrange $rows 1 end]
-                    incr position
-                }
-            }
-        }
-    }
 
     for {set row 0} {$row < $grid} {incr row} {
         set y [expr {$row * $pitch_y}]
@@ -285,16 +286,29 @@ for {set column 0} {$column < $grid} {incr column} {
         set unit_bit($row,$column) $bit
         set field [expr {$row < $half ? "lower" : "upper"}]
 
-        # resistor wires out to the channels
+        # bias resistors beside the plates, folded back under the column
+        set distance [distance $row]
         foreach side {-1 1} {
-            set track_x [expr {$x + $side * ($track_in + $track_of($row) * $track_step)}]
-            set wire_y  [expr {$y + $mim_y}]
-            hwire metal3 [expr {$x + $side * ($mim_x + 2.7)}] $track_x $wire_y 0.165
-            via2 $track_x $wire_y
-            rect metal2 [expr {$track_x - 0.07}] [expr {min($wire_y, [field_y $field $jog_top])}] \
-                [expr {$track_x + 0.07}] [expr {max($wire_y, [field_y $field $jog_top])}]
-            set gap [expr {$side < 0 ? $column - 1 : $column}]
-            lappend tracks($field,$gap) [list $track_x $bit]
+            set lane_x [expr {$x + $side * ($lane_in + ($distance - 1) * $lane_step)}]
+            set up_x   [expr {$x + $side * ($lane_in - $distance * $lane_step)}]
+            set wire_y [expr {$y + $mim_y}]
+            hwire metal3 [expr {$x + $side * ($mim_x + 2.7)}] $lane_x $wire_y 0.165
+            stack $lane_x $wire_y
+            set head [field_y $field $wire_y]
+            set fold [fold_y $distance]
+            set name ${row}_${column}_$side
+            place $down_res($distance) plate_$name $lane_x [field_y $field [expr {$head - $down_l($distance) / 2 - 1.0}]]
+            place $up_res($distance)   bias_$name  $up_x   [field_y $field [expr {$fold + $up_l($distance) / 2 + 1.0}]]
+            via1 $lane_x [field_y $field $fold]
+            via1 $up_x   [field_y $field $fold]
+            hwire metal2 $lane_x $up_x [field_y $field $fold] 0.1
+
+            # bias end to the bit's line
+            set end [expr {$fold + $up_l($distance) + 2.0}]
+            via1 $up_x [field_y $field $end]
+            field_rect metal2 $field [expr {$up_x - 0.185}] [bias_y $bit] [expr {$up_x + 0.185}] $end
+            via2 $up_x [field_y $field [bias_y $bit]]
+            lappend bias_ends($field,$bit) $up_x
         }
 
         # gate riser to the bit's line
@@ -315,8 +329,7 @@ for {set column 0} {$column < $grid} {incr column} {
 # down the right side to the inverters and their pins. The bias lines rise on
 # the right side from the inverters to both resistor fields.
 
-set field_top  [expr {$jog_top - 5.4}]
-set field_low  [expr {$field_top - $segment - 5.82}]
+set field_low  [expr {[fold_y 1] - 2.5}]
 set vss_left   [expr {$grid_left - 1.0}]
 set vss_right  [expr {$grid_right + 1.0}]
 set bottom     [expr {$field_low - 23.1}]
@@ -347,7 +360,7 @@ for {set row 0} {$row < $grid} {incr row} {
     via1 $vss_right [expr {$y + 0.265}]
 }
 
-set strap_y [expr {$field_top - 0.405}]
+set strap_y -6.805
 rect metal2 [expr {$vss_left - 0.25}]  [expr {$strap_y - 0.25}] [expr {$vss_left + 0.25}]  [field_y upper [expr {$strap_y - 0.25}]]
 rect metal2 [expr {$vss_right - 0.25}] $bottom                  [expr {$vss_right + 0.25}] [field_y upper [expr {$strap_y - 0.25}]]
 pin vss metal2 [expr {$vss_right - 0.25}] $bottom [expr {$vss_right + 0.25}] [expr {$bottom + 0.5}]
@@ -363,14 +376,13 @@ for {set bit 0} {$bit < 6} {incr bit} {
 # taken up just beyond its capacitor's edge, because a fourth-via cut may not
 # stand on the capacitor's own contacts. The lower half of the grid takes its
 # plates up below them and the upper half above them, and the two buses mirror
-# each other, so tankp's strips and tankn's have equal length and each bus
-# crosses one half's plate wires.
+# each other, so tankp's strips and tankn's have equal length.
 
 set tank_left [expr {$vss_left - 1.0}]
 
 # tankn's bus lies just under the bottom row's vss rail
-set bus(tankn) [list -3.1 -0.1]
-set bus(tankp) [list [field_y upper -0.1] [field_y upper -3.1]]
+set bus(tankn) [list -1.7 -0.1]
+set bus(tankp) [list [field_y upper -0.1] [field_y upper -1.7]]
 
 for {set column 1} {$column < $grid - 1} {incr column} {
     set flip [expr {$column % 2}]
@@ -409,93 +421,12 @@ foreach net {tankp tankn} {
 }
 
 # ----------------------------------------------------------------------------
-# Bias resistor fields
+# Bias lines
 # ----------------------------------------------------------------------------
-# Each resistor is folded once, into two 75 um segments joined at the far
-# end, so that both its ends lie at the field's edge next to the grid. The
-# segments of a gap's resistors sit under the channel the plate wires come
-# down, and the plate wires step outwards one level a wire, the outermost
-# first, so that they never cross. The bias lines run between the jogs and
-# the resistors' ends. Coordinates below are those of the lower field.
-
-set res_pitch 0.83
-set head_y    [expr {$field_top - 1.51}]
-set far_y     [expr {$field_low + 1.51}]
-array set cluster {}
-
-proc bias_y {bit} {
-    global jog_top
-    return [expr {$jog_top - 2.0 - $bit * 0.62}]
-}
+# Each field's bias lines cross the resistors' bias ends on third metal,
+# between the grid and the folds, and run out to the bias buses on the right.
 
 foreach field {lower upper} {
-    for {set gap 0} {$gap < $grid - 1} {incr gap} {
-        if {![info exists tracks($field,$gap)]} {
-            continue
-        }
-        set wires [lsort -real -index 0 $tracks($field,$gap)]
-        set count [llength $wires]
-        set centre 0
-        foreach wire $wires {
-            set centre [expr {$centre + [lindex $wire 0] / $count}]
-        }
-        set segments [expr {2 * $count}]
-        if {![info exists cluster($segments)]} {
-            set cluster($segments) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-                w 0.35 l $segment nx $segments viagl 100 viagr 100]
-        }
-        place $cluster($segments) ${field}_field_$gap $centre [field_y $field [expr {($field_top + $field_low) / 2}]]
-
-        # segments of each resistor, turned every other pair, so that plate
-        # ends face plate ends and bias ends face bias ends
-        set plates {}
-        set biases {}
-        for {set index 0} {$index < $count} {incr index} {
-            set pair [expr {$centre + (2 * $index + 1 - $count) * $res_pitch}]
-            set turn [expr {$index % 2 ? -1 : 1}]
-            lappend plates [expr {$pair - $turn * $res_pitch / 2}]
-            lappend biases [expr {$pair + $turn * $res_pitch / 2}]
-
-            # fold
-            field_rect metal1 $field [expr {$pair - $res_pitch / 2 - 0.125}] [expr {$far_y - 0.115}] \
-                [expr {$pair + $res_pitch / 2 + 0.125}] [expr {$far_y + 0.115}]
-        }
-
-        # levels of the leftward and the rightward jogs
-        set left_level 0
-        set right_level 0
-        for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
-            if {[lindex $plates $index] > [lindex $wires $index 0]} {
-                set level($index) $right_level
-                incr right_level
-            }
-        }
-        for {set index 0} {$index < $count} {incr index} {
-            if {[lindex $plates $index] <= [lindex $wires $index 0]} {
-                set level($index) $left_level
-                incr left_level
-            }
-        }
-
-        for {set index 0} {$index < $count} {incr index} {
-            lassign [lindex $wires $index] track_x bit
-            set plate_x [lindex $plates $index]
-            set bias_x  [lindex $biases $index]
-            set jog_y [expr {$jog_top - $level($index) * $jog_step}]
-            field_rect metal2 $field [expr {$track_x - 0.07}] [expr {$jog_y - 0.07}] [expr {$track_x + 0.07}] $jog_top
-            field_rect metal2 $field [expr {min($track_x, $plate_x) - 0.07}] [expr {$jog_y - 0.07}] \
-                [expr {max($track_x, $plate_x) + 0.07}] [expr {$jog_y + 0.07}]
-            field_rect metal2 $field [expr {$plate_x - 0.07}] $head_y [expr {$plate_x + 0.07}] [expr {$jog_y + 0.07}]
-            via1 $plate_x [field_y $field $head_y]
-
-            # bias end to the bit's line
-            via1 $bias_x [field_y $field $head_y]
-            field_rect metal2 $field [expr {$bias_x - 0.07}] $head_y [expr {$bias_x + 0.07}] [bias_y $bit]
-            via2 $bias_x [field_y $field [bias_y $bit]]
-            lappend bias_ends($field,$bit) $bias_x
-        }
-    }
-
     for {set bit 0} {$bit < 6} {incr bit} {
         if {![info exists bias_ends($field,$bit)]} {
             continue
@@ -506,7 +437,7 @@ foreach field {lower upper} {
         via2 [bias_bus $bit] $line_y
     }
 
-    # rings to both straps
+    # rail to both straps
     set y [field_y $field $strap_y]
     rect metal1 [expr {$vss_left - 0.16}] [expr {$y - 0.115}] [expr {$vss_right + 0.16}] [expr {$y + 0.115}]
     via1 $vss_left  $y

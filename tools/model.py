@@ -8,7 +8,7 @@ The block runs of model_params.py give the banks and each channel's fine
 unit. One whole-oscillator transient at channel 32 then steps the code
 lines through a low anchor (every unit off), nine modulation codes and a
 high anchor (every unit on), and goes on to three of the nine codes at
-channel 0 and at channel 63. Leff and C0 are fitted to the two anchors, and
+channel 63 and then at channel 0. Leff and C0 are fitted to the two anchors, and
 dco_model runs in Icarus at every code but the anchors.
 """
 
@@ -30,7 +30,7 @@ from freq import MeasurementError
 
 NS = 1e-9
 CHANNEL = 32
-OTHER_CHANNELS = (0, 63)
+OTHER_CHANNELS = (63, 0)
 COARSE, FINE = 15, 64
 
 # Nine modulation codes spread evenly between the anchors, mapped as the
@@ -45,9 +45,12 @@ FIRST_PHASE_NS = 30
 PHASE_NS = 7
 PERIODS = 8
 
-# A new channel moves the swing, and the buffer's input bias follows it
-# through its coupling capacitors, so the first phase at each is longer.
-CHANNEL_PHASE_NS = 25
+# First phase at a new channel. Each move turns coarse units off, and the
+# move to channel 0 every channel unit too. An off unit's plates recharge
+# through 150 kohm with a time constant of 4 to 7 ns, which left 180 kHz of
+# drift 25 ns after a move to channel 0. Within a channel the codes only
+# turn units on, whose plate pull-downs act at once.
+CHANNEL_PHASE_NS = {63: 40, 0: 50}
 
 # Settling: the two halves of a window must agree this well.
 SETTLED_HZ = 50e3
@@ -102,7 +105,7 @@ def phase_ends():
         if index == 0:
             ends.append(FIRST_PHASE_NS)
         else:
-            ends.append(ends[-1] + (PHASE_NS if channel == steps[index - 1][0] else CHANNEL_PHASE_NS))
+            ends.append(ends[-1] + (PHASE_NS if channel == steps[index - 1][0] else CHANNEL_PHASE_NS[channel]))
     return ends
 
 
