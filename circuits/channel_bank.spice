@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
-* The MIMs are 3.70 um square (30 fF) rather than 22 fF, because the switch's
+* The MIMs are 3.75 um square (31 fF) rather than 22 fF, because the switch's
 * off capacitance and the plate wiring of the drawn bank take a share of the
 * pair, and the unit must still step about 11 fF. The bias resistors are
 * 150 kohm to keep an off unit's Q near 20, so they cannot be shortened
@@ -16,8 +16,8 @@
 .subckt channel_unit tankp tankn gate bias vss
 
 * MIM pair, about 11 fF step with the switch off
-xmimp   tankp platep           sky130_fd_pr__cap_mim_m3_1 w=3.70 l=3.70
-xmimn   tankn platen           sky130_fd_pr__cap_mim_m3_1 w=3.70 l=3.70
+xmimp   tankp platep           sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
+xmimn   tankn platen           sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 
 * switch, unit Q 48 at tt and 41 at ss_cold
 xswitch platep gate platen vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -650,7 +650,11 @@ grounded shields run between the columns. The step is 6.50 fF and the
 largest departure of a unit from the mean 0.97% under mismatch. The channel
 bank's plates carried about 13.6 fF each, the bank read 381 fF with every
 unit off against 192 fF on the schematic, and the unit step fell from 10.8
-to 9.6 fF. Its MIMs grew from 3.57 to 3.70 um and its plate wiring was cut.
+to 9.6 fF. Each bias resistor now starts beside its unit, so the plate's
+route is a few um of metal3, and the plates of other bits no longer run
+side by side. The plate wiring fell to 7.0 fF, the bank with every unit off
+to 351 fF, and the unit step with 3.70 um MIMs rose to 11.0 fF at tt. The
+MIMs were then grown to 3.75 um for the band (note 7.8).
 
 7.7 Channel steps measured code by code
 ---------------------------------------
@@ -662,3 +666,24 @@ step depends on which other bits are on. Added that way, the step from code
 31 to 32 read 17.5 MHz at ss_cold. Each code now gets a transient of its own
 from its own operating point, and the same step reads 8.6 MHz. The model
 takes the channel bank from the same record.
+
+7.8 Band on the extracted tank
+------------------------------
+
+Drawn and extracted, the core, the channel bank and the coarse bank added
+about 300 fF to the tank, and channel 0 fell to 2.36 GHz at ff_hot_rchigh.
+The pad alone could then not hold 1% beyond both band edges: with the
+3.70 um channel MIMs, channel 0 at ff_hot_rchigh over channel 63 at
+ss_cold_rclow was 1.1065 against 1.1089 needed, partly because the pad's own
+capacitance moves with the corner. The channel MIMs grew to 3.75 um, and the
+pad's width was set from 20 to 14.56 um, inside a window of about 0.3 um.
+
+7.9 Mapper carry in stage 2
+---------------------------
+
+The calibration's pace count and start flag moved the placement, and the
+mapper's third stage then missed by 0.057 ns at the slow corner, through the
+low half's carry, a buffer and three selects. Repair margins of 0.2 and
+0.3 ns and a placement density of 0.70 gave -0.018, -0.079 and -0.167 ns.
+The carry is now formed in stage 2 from the half's generate and propagate
+bits and registered, so stage 3 starts its selects from a register.

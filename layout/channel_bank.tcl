@@ -60,7 +60,7 @@ proc vwire {layer x y1 y2 half} {
 # lies on the row's vss rail. The bias resistors are drawn without a ring, so
 # that neighbouring lanes share their implants at the generator's own pitch.
 
-set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.70 l 3.70]
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.75 l 3.75]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 7 l 0.15 nf 1 guard 1 topc 0 botc 1 full_metal 1 viagb 100]
 set pull_down [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \

@@ -65,7 +65,7 @@ module mod_mapper (
   // 2.94 ns period. The suffix of a name is the stage whose register holds it.
 
   localparam int PART_BITS = 5;
-  localparam int DIFF_BITS = 12;
+  localparam int DIFF_BITS = 10;
   localparam int LINE_BITS = 7 + 8 + 7;      // a > j, a == j, b > m
 
   logic signed [9:0]               mod_0;
@@ -149,13 +149,14 @@ module mod_mapper (
   // passed[k] is a thermometer over k, since the offsets fall with k.
   // Beside it, offset[k] - mod on the low six bits, which is the fine count
   // wherever k is the last threshold passed, as offset + ~mod + 1 in two
-  // halves of three bits: the low half's sum, with the generate and
-  // propagate bits of its top and the carry into it, and the high half's sum
-  // for a carry in of one and of zero. Stage 3 forms the low half's carry
-  // out (no borrow) and picks the high half by it. Each of four copies of
-  // mod's low bits serves four subtractors.
-  // diff bits: 11:9 low sum, 8 generate, 7 propagate, 6 carry into the low
-  // half's top bit, 5:3 high sum with a carry in, 2:0 without
+  // halves of three bits: the low half's sum and its carry out (no borrow),
+  // and the high half's sum for a carry in of one and of zero. Stage 3 picks
+  // the high half by the carry. The carry is formed here, because in stage 3
+  // it drove three selects through a buffer and missed by 0.06 ns at the
+  // slow corner. Each of four copies of mod's low bits serves four
+  // subtractors.
+  // diff bits: 9:7 low sum, 6 carry out of the low half, 5:3 high sum with a
+  // carry in, 2:0 without
 
   for (genvar k = 0; k < EDGES; k++) begin : join_parts
     logic [PART_BITS-1:0] p;
@@ -176,7 +177,7 @@ module mod_mapper (
     assign high_5       = g[4] | t[4] & high_4;
     assign bare_4       = g[3];
     assign bare_5       = g[4] | t[4] & g[3];
-    assign diff_next[k] = {t[2] ^ low_2, t[1] ^ low_1, ~t[0], g[2], t[2], low_2,
+    assign diff_next[k] = {t[2] ^ low_2, t[1] ^ low_1, ~t[0], g[2] | t[2] & low_2,
                            t[5] ^ high_5, t[4] ^ high_4, ~t[3],
                            t[5] ^ bare_5, t[4] ^ bare_4, t[3]};
   end
@@ -200,9 +201,7 @@ module mod_mapper (
     end else begin : at_top
       assign edge_here[k] = passed_2[k];
     end
-    logic carry_out;
-    assign carry_out = diff_2[k][8] | diff_2[k][7] & diff_2[k][6];
-    assign fine_k[k] = {carry_out ? diff_2[k][5:3] : diff_2[k][2:0], diff_2[k][11:9]};
+    assign fine_k[k] = {diff_2[k][6] ? diff_2[k][5:3] : diff_2[k][2:0], diff_2[k][9:7]};
   end
 
   for (genvar g = 0; g < PAIRS; g++) begin : select_pair
