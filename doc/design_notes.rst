@@ -684,6 +684,9 @@ pad's width was set from 20 to 14.56 um, inside a window of about 0.3 um.
 The calibration's pace count and start flag moved the placement, and the
 mapper's third stage then missed by 0.057 ns at the slow corner, through the
 low half's carry, a buffer and three selects. Repair margins of 0.2 and
-0.3 ns and a placement density of 0.70 gave -0.018, -0.079 and -0.167 ns.
-The carry is now formed in stage 2 from the half's generate and propagate
-bits and registered, so stage 3 starts its selects from a register.
+0.3 ns in place of 0.1 ns, and a placement density of 0.70 in place of
+0.65, gave -0.018, -0.079 and -0.167 ns. The carry is now formed in stage 2
+from the half's generate and propagate bits and registered, so stage 3
+starts its selects from a register. With the flow's settings as before, the
+routed logic then met with 0.009 ns at the slow corner's setup (flow runs
+outside CI), and 0.008 ns with a 0.2 ns repair margin.

@@ -78,10 +78,8 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT)/flow/post_cts.tcl
 
-# Repair aims 0.2 ns past zero, which routing then takes up in part. At 0.1 ns
-# the mapper's third stage missed by 0.057 ns after routing, once the
-# calibration had grown its ckv pace count and start flag.
-export SETUP_SLACK_MARGIN     = 0.2
+# Repair aims 0.1 ns past zero, which routing then takes up in part.
+export SETUP_SLACK_MARGIN     = 0.1
 
 # ----------------------------------------------------------------------------
 # Routing
