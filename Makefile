@@ -111,7 +111,8 @@ clean:
 .PHONY: crossed mismatch tank-swing dnl-swing supply-ramp model-params record-params
 
 SWEEPS  := $(BUILD)/sweeps
-SWEEP   := $(PYTHON) tools/sweep.py
+SWEEP_JOBS ?= 2
+SWEEP   := $(PYTHON) tools/sweep.py --parallel $(SWEEP_JOBS)
 NOMINAL := --samples 0
 
 # crossed corners, each block's shortest testbench

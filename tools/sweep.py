@@ -5,10 +5,10 @@
 """Run signoff sim for each job of a sweep and record what it printed.
 
 A job is a corner, a bench and any further signoff sim options. Each runs in
-a folder of its own, two at a time. The document holds the sweep's
-description, a table of the jobs with their exit status and CPU time, and
-each job's output word for word, failures included. Nothing is judged here:
-the verdicts are signoff's own lines.
+a folder of its own, two at a time unless --parallel says otherwise. The
+document holds the sweep's description, a table of the jobs with their exit
+status and CPU time, and each job's output word for word, failures
+included. Nothing is judged here: the verdicts are signoff's own lines.
 """
 
 import argparse
@@ -20,7 +20,6 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PARALLEL = 2
 
 SWEEPS = {
     "crossed": ("Crossed corners", """
@@ -140,10 +139,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for the runs, under the project")
     parser.add_argument("--job", action="append", required=True,
                         help="corner, bench and signoff sim options, as one string")
+    parser.add_argument("--parallel", type=int, default=2, help="jobs at a time")
     arguments = parser.parse_args(argv)
 
     origin = source()
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(arguments.parallel) as pool:
         results = list(pool.map(lambda pair: run(arguments.config, *pair, arguments.out),
                                 enumerate(arguments.job, start=1)))
     path = document(arguments.sweep, arguments.sweep, arguments.job, results, origin)
