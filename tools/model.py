@@ -45,12 +45,17 @@ FIRST_PHASE_NS = 30
 PHASE_NS = 7
 PERIODS = 8
 
-# First phase at a new channel. Each move turns coarse units off, and the
-# move to channel 0 every channel unit too. An off unit's plates recharge
-# through 150 kohm with a time constant of 4 to 7 ns, which left 180 kHz of
-# drift 25 ns after a move to channel 0. Within a channel the codes only
-# turn units on, whose plate pull-downs act at once.
-CHANNEL_PHASE_NS = {63: 40, 0: 50}
+# At channels 63 and 0 the dividers pull the tank harder than at channel 32:
+# the two halves of an eight-period window, each half a ckv period, differed
+# by 180 kHz at channel 0 after 25 ns and after 50 ns alike. There each
+# window holds 16 periods, so that each half is one whole ckv period, and
+# each phase is 10 ns. The first phase at each is 25 ns, because each move
+# turns coarse units off, and the move to channel 0 every channel unit too,
+# whose plates recharge through 150 kohm in 4 to 7 ns. Within a channel the
+# codes only turn units on, whose plate pull-downs act at once.
+OTHER_PERIODS = 16
+OTHER_PHASE_NS = 10
+CHANNEL_PHASE_NS = 25
 
 # Settling: the two halves of a window must agree this well.
 SETTLED_HZ = 50e3
@@ -104,9 +109,16 @@ def phase_ends():
     for index, (channel, _, _) in enumerate(steps):
         if index == 0:
             ends.append(FIRST_PHASE_NS)
+        elif channel != steps[index - 1][0]:
+            ends.append(ends[-1] + CHANNEL_PHASE_NS)
         else:
-            ends.append(ends[-1] + (PHASE_NS if channel == steps[index - 1][0] else CHANNEL_PHASE_NS[channel]))
+            ends.append(ends[-1] + (PHASE_NS if channel == CHANNEL else OTHER_PHASE_NS))
     return ends
+
+
+def window_periods():
+    """Periods measured in each phase."""
+    return [PERIODS if channel == CHANNEL else OTHER_PERIODS for channel, _, _ in phases()]
 
 
 # ----------------------------------------------------------------------------
@@ -139,7 +151,8 @@ def transient(folder, vdd, common_mode, count=None):
     time, positive, negative = post.load(str(pathlib.Path(folder) / "model.dat"), "vp", "vn")
 
     difference = positive - negative
-    carriers = [settled_frequency(time, difference, end) for end in ends[:count]]
+    carriers = [settled_frequency(time, difference, end, periods)
+                for end, periods in list(zip(ends, window_periods()))[:count]]
     start, stop = settled_swing(time, difference, ends[len(sequence()) // 2])
     return np.array(carriers), tank_swing.side_figures(time, positive, negative, start, stop)
 
@@ -158,9 +171,9 @@ def span(edges):
     return edges[0] - margin, edges[-1] + margin
 
 
-def settled_frequency(time, difference, end_ns):
+def settled_frequency(time, difference, end_ns, periods=PERIODS):
     """Frequency over the last periods before end_ns, whose halves must agree."""
-    edges = window(time, difference, end_ns)
+    edges = window(time, difference, end_ns, periods)
     half = len(edges) // 2
     first = freq.frequency(time, difference, *span(edges[:half + 1]), least_periods=half)
     second = freq.frequency(time, difference, *span(edges[half:]), least_periods=len(edges) - 1 - half)
