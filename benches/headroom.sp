@@ -19,7 +19,8 @@ renable  en_src en     1k
 xmirror  ibias en tail bias_n vdd 0  tail_mirror
 vsensep  tankp corep  0
 vsensen  tankn coren  0
-xcore    corep coren tail vdd 0      dco_core
+vsenset  tail  coretail 0
+xcore    corep coren coretail vdd 0  dco_core
 xind     tankp tankn                 tank_inductor
 xpad     tankp tankn vdd 0           tank_pad
 
@@ -54,8 +55,9 @@ let vsd_t   = v(vdd) - v(xmirror.tail_sw)
 let vdsat_t = abs(@m.xmirror.xtail.msky130_fd_pr__pfet_01v8[vdsat])
 let room    = vsd_t - vdsat_t
 let cm      = (v(tankp) + v(tankn)) / 2
-let itail   = @m.xcore.xna.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xnb.msky130_fd_pr__nfet_01v8[id]
-let gm_sum  = @m.xcore.xna.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xpa.msky130_fd_pr__pfet_01v8[gm]
+* The core is extracted finger by finger, so its current is read from the
+* tail's sense source rather than from its devices.
+let itail   = i(vsenset)
 
 let headroom_mv   = room * 1000
 let tank_cm_v     = cm
@@ -65,7 +67,6 @@ let vsd_switch_mv = vsd_sw * 1000
 let vsd_tail_mv   = vsd_t * 1000
 let vdsat_tail_mv = vdsat_t * 1000
 let itail_ma      = itail * 1000
-let gm_sum_ms     = gm_sum * 1000
 
 echo "headroom_mv = $&headroom_mv"
 echo "tank_cm_v = $&tank_cm_v"
@@ -75,7 +76,6 @@ echo "vsd_switch_mv = $&vsd_switch_mv"
 echo "vsd_tail_mv = $&vsd_tail_mv"
 echo "vdsat_tail_mv = $&vdsat_tail_mv"
 echo "itail_ma = $&itail_ma"
-echo "gm_sum_ms = $&gm_sum_ms"
 
 * ----------------------------------------------------------------------------
 * Small-signal core admittance at 2.4 GHz
