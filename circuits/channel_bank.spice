@@ -9,9 +9,9 @@
 * off capacitance and the plate wiring of the drawn bank take a share of the
 * pair, and the unit must still step about 11 fF. The bias resistors are
 * 150 kohm to keep an off unit's Q near 20, so they cannot be shortened
-* without loading the tank. Reasons sit on their own
-* lines, because netgen reads a trailing comment as parameters. The bank
-* carries no wire load, since it is simulated from its extracted layout.
+* without loading the tank. Reasons sit on their own lines, because netgen
+* reads a trailing comment as parameters. The bank carries no wire load,
+* since it is simulated from its extracted layout.
 
 .subckt channel_unit tankp tankn gate bias vss
 

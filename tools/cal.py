@@ -6,9 +6,9 @@
 
 The model's parameters are made as the model bench makes them: block runs at
 the corner (model_params.py), with Leff and C0 fitted to the two anchors of
-the model bench's stepped transient (model.py), stopped here after its
-second anchor. The model and the whole logic then run in Icarus: one
-calibration, then every channel code with every modulation code in range.
+the model bench's stepped transient at channel 32 (model.py). The model and
+the whole logic then run in Icarus: one calibration, then every channel code
+with every modulation code in range.
 The gain error at a channel is |scale(ch) / r(ch) - 1|, with r(ch) the
 model's coarse unit over its fine unit at that channel's swing, and the
 figure is the worst channel. The INL is the largest distance of the carrier
@@ -143,7 +143,7 @@ def main():
 
     try:
         blocks = model_params.build(folder)
-        parameters, path, _, _ = model.fitted(folder, vdd, corner, blocks, len(model.sequence()))
+        parameters, path, _, _ = model.fitted(folder, vdd, corner, blocks)
         result = simulate(folder, path)
 
         ratio = np.array(parameters.coarse) / np.array(parameters.fine)

@@ -8,7 +8,7 @@ import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CHANNEL_BITS, COARSE, FINE = 6, 15, 64
-SEQUENCE = 17
+SEQUENCE = 11
 
 
 def wrap(words, width=88):

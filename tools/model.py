@@ -2,14 +2,14 @@
 # ============================================================================
 # model.py : dco_model against one stepped oscillator transient
 # ============================================================================
-"""Largest model error against the transistors at channels 0, 32 and 63.
+"""Largest model error against the transistors at channels 32, 63 and 0.
 
 The block runs of model_params.py give the banks and each channel's fine
-unit. One whole-oscillator transient at channel 32 then steps the code
-lines through a low anchor (every unit off), nine modulation codes and a
-high anchor (every unit on), and goes on to three of the nine codes at
-channel 63 and then at channel 0. Leff and C0 are fitted to the two anchors, and
-dco_model runs in Icarus at every code but the anchors.
+unit. A whole-oscillator transient at channel 32 then steps the code lines
+through a low anchor (every unit off), nine modulation codes and a high
+anchor (every unit on), and one transient at each of channels 63 and 0
+steps through three of the nine codes. Leff and C0 are fitted to the two
+anchors, and dco_model runs in Icarus at every code but the anchors.
 """
 
 import dataclasses
@@ -23,6 +23,7 @@ import numpy as np
 
 import deck
 import freq
+import gen_lines
 import model_params
 import post
 import tank_swing
@@ -47,15 +48,14 @@ PERIODS = 8
 
 # At channels 63 and 0 the dividers pull the tank harder than at channel 32:
 # the two halves of an eight-period window, each half a ckv period, differed
-# by 180 kHz at channel 0 after 25 ns and after 50 ns alike. There each
-# window holds 16 periods, so that each half is one whole ckv period, and
-# each phase is 10 ns. The first phase at each is 25 ns, because each move
-# turns coarse units off, and the move to channel 0 every channel unit too,
-# whose plates recharge through 150 kohm in 4 to 7 ns. Within a channel the
-# codes only turn units on, whose plate pull-downs act at once.
+# by 180 kHz at channel 0. There each window holds 16 periods, so that each
+# half is one whole ckv period, and each later phase is 10 ns. Each channel
+# has a transient of its own, started at its own common mode, because after
+# a channel change the buffer's input bias follows the new swing with a
+# time constant near 20 ns: 25 ns after a move to channel 63 the carrier
+# still drifted by 120 kHz a ckv period.
 OTHER_PERIODS = 16
 OTHER_PHASE_NS = 10
-CHANNEL_PHASE_NS = 25
 
 # Settling: the two halves of a window must agree this well.
 SETTLED_HZ = 50e3
@@ -96,39 +96,23 @@ def other_codes():
     return [codes[0], codes[len(codes) // 2], codes[-1]]
 
 
-def phases():
-    """(channel, coarse, fine) of every phase of the transient."""
-    steps = [(CHANNEL, *code) for code in sequence()]
-    for channel in OTHER_CHANNELS:
-        steps += [(channel, *code) for code in other_codes()]
-    return steps
+def runs():
+    """(channel, codes) of each stepped transient, channel 32 first."""
+    return [(CHANNEL, sequence())] + [(channel, other_codes()) for channel in OTHER_CHANNELS]
 
 
-def phase_ends():
-    ends, steps = [], phases()
-    for index, (channel, _, _) in enumerate(steps):
-        if index == 0:
-            ends.append(FIRST_PHASE_NS)
-        elif channel != steps[index - 1][0]:
-            ends.append(ends[-1] + CHANNEL_PHASE_NS)
-        else:
-            ends.append(ends[-1] + (PHASE_NS if channel == CHANNEL else OTHER_PHASE_NS))
-    return ends
-
-
-def window_periods():
-    """Periods measured in each phase."""
-    return [PERIODS if channel == CHANNEL else OTHER_PERIODS for channel, _, _ in phases()]
+def phase_ends(channel, count):
+    step = PHASE_NS if channel == CHANNEL else OTHER_PHASE_NS
+    return [FIRST_PHASE_NS + step * index for index in range(count)]
 
 
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
 
-def transient(folder, vdd, common_mode, count=None):
-    """Tank frequency at the end of each of the first count phases (all by
-    default), and the swing at the middle code of channel 32. A shorter
-    record has the same stimulus and stops earlier.
+def transient(folder, vdd, common_mode, channel=CHANNEL, codes=None):
+    """Tank frequency at the end of every phase of one channel's transient,
+    and the swing at its middle code.
 
     The tank starts at the common mode that the block runs predict. The
     buffer's input bias settles through its coupling capacitors with a time
@@ -136,24 +120,30 @@ def transient(folder, vdd, common_mode, count=None):
     10 kHz. From the tank's idle level (0.28 V at tt) the carrier still fell
     by 200 kHz after 30 ns and by 10 kHz after 90 ns.
     """
-    steps, ends = phases(), phase_ends()
-    count = len(steps) if count is None else count
+    codes = sequence() if codes is None else codes
+    ends = phase_ends(channel, len(codes))
+    periods = PERIODS if channel == CHANNEL else OTHER_PERIODS
+
+    # the subcircuit's phases past the last code hold it, after the record
+    steps = codes + [codes[-1]] * (gen_lines.SEQUENCE - len(codes))
+    times = ends[1:] + [ends[-1] + index for index in range(1, gen_lines.SEQUENCE - len(codes) + 1)]
     settings = [f"channel{index}={channel} coarse{index}={coarse} fine{index}={fine}"
-                for index, (channel, coarse, fine) in enumerate(steps, 1)]
-    times = [f"time{index}={end}n" for index, end in enumerate(ends[:-1], 2)]
+                for index, (coarse, fine) in enumerate(steps, 1)]
     instance = ("xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_sequenced\n"
                 "+ {settings}\n+ {times} level={vdd}\n"
                 ".ic v(tankp)={level:.4f} v(tankn)={level:.4f}").format(
-        settings="\n+ ".join(settings), times=" ".join(times), vdd=vdd, level=common_mode)
-    text = deck.oscillator("model codes, one stepped transient", vdd, instance, ends[count - 1], "model",
-                           {"vp": "v(tankp)", "vn": "v(tankn)"})
-    deck.run(text, "model", folder)
-    time, positive, negative = post.load(str(pathlib.Path(folder) / "model.dat"), "vp", "vn")
+        settings="\n+ ".join(settings),
+        times=" ".join(f"time{index}={end}n" for index, end in enumerate(times, 2)),
+        vdd=vdd, level=common_mode)
+    name = f"model_{channel}"
+    text = deck.oscillator(f"model codes at channel {channel}, one stepped transient", vdd, instance,
+                           ends[-1], name, {"vp": "v(tankp)", "vn": "v(tankn)"})
+    deck.run(text, name, folder)
+    time, positive, negative = post.load(str(pathlib.Path(folder) / f"{name}.dat"), "vp", "vn")
 
     difference = positive - negative
-    carriers = [settled_frequency(time, difference, end, periods)
-                for end, periods in list(zip(ends, window_periods()))[:count]]
-    start, stop = settled_swing(time, difference, ends[len(sequence()) // 2])
+    carriers = [settled_frequency(time, difference, end, periods) for end in ends]
+    start, stop = settled_swing(time, difference, ends[len(codes) // 2], periods)
     return np.array(carriers), tank_swing.side_figures(time, positive, negative, start, stop)
 
 
@@ -182,9 +172,9 @@ def settled_frequency(time, difference, end_ns, periods=PERIODS):
     return freq.frequency(time, difference, *span(edges), least_periods=len(edges) - 1)
 
 
-def settled_swing(time, difference, end_ns):
+def settled_swing(time, difference, end_ns, periods=PERIODS):
     """Start and stop of the window before end_ns, whose swing must be settled."""
-    edges = window(time, difference, end_ns)
+    edges = window(time, difference, end_ns, periods)
     half = edges[len(edges) // 2]
     first, second = freq.swing(time, difference, edges[0], half), freq.swing(time, difference, half, edges[-1])
     if abs(second - first) > SETTLED_SWING * second:
@@ -255,16 +245,15 @@ def worst_error(model, transistors):
     return float(np.max(np.abs(model - transistors)))
 
 
-def fitted(folder, vdd, corner, blocks, count=None):
+def fitted(folder, vdd, corner, blocks):
     """The block parameters with Leff and C0 fitted to the anchors of the
-    stepped transient, and the carrier of each of its first count phases.
-    Every bench that uses the model takes its parameters from here."""
+    transient at channel 32, and that transient's carriers and swing. Every
+    bench that uses the model takes its parameters from here."""
     parameters = dataclasses.replace(blocks)
-    carriers, swing = transient(folder, vdd, parameters.common_mode[CHANNEL], count)
-    anchors = len(sequence())
-    if np.any(np.diff(carriers[:anchors]) >= 0):
+    carriers, swing = transient(folder, vdd, parameters.common_mode[CHANNEL])
+    if np.any(np.diff(carriers) >= 0):
         raise MeasurementError("the carrier does not fall through the codes")
-    parameters.leff, parameters.c0 = fit_anchors(parameters, carriers[0], carriers[anchors - 1])
+    parameters.leff, parameters.c0 = fit_anchors(parameters, carriers[0], carriers[-1])
     path = pathlib.Path(folder) / "dco_model.txt"
     model_params.write(parameters, path, f"dco_model parameters, corner {corner}, anchors fitted")
     return parameters, path, carriers, swing
@@ -288,20 +277,23 @@ def main():
         fast = blocks.frequency(CHANNEL, *LOW_ANCHOR)
 
         parameters, path, carriers, swing = fitted(folder, vdd, corner, blocks)
-        anchors = len(sequence())
-        ratio = bank_ratio(sequence(), carriers[:anchors])
+        ratio = bank_ratio(sequence(), carriers)
 
-        # every phase but the two anchors
-        compared = [index for index in range(len(phases())) if index not in (0, anchors - 1)]
-        model = model_frequencies(folder, path, [phases()[index] for index in compared])
-        errors = np.abs(model - np.array(carriers)[compared])
-        worst = worst_error(model, np.array(carriers)[compared])
+        # every code but the two anchors, channel by channel
+        compared, measured = [(CHANNEL, *code) for code in modulation_codes()], list(carriers[1:-1])
+        for channel, codes in runs()[1:]:
+            others, _ = transient(folder, vdd, parameters.common_mode[channel], channel, codes)
+            compared += [(channel, *code) for code in codes]
+            measured += list(others)
+        model = model_frequencies(folder, path, compared)
+        errors = np.abs(model - np.array(measured))
+        worst = worst_error(model, measured)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for channel in (CHANNEL, *OTHER_CHANNELS):
-        mine = [error for index, error in zip(compared, errors) if phases()[index][0] == channel]
+    for channel, _ in runs():
+        mine = [error for code, error in zip(compared, errors) if code[0] == channel]
         print(f"error_channel{channel}_khz = {max(mine) / 1e3:.6g}")
     print(f"error_khz = {worst / 1e3:.6g}")
     print(f"swing_transistors_v = {swing['swing_v']:.6g}")
