@@ -126,7 +126,7 @@ def transient(folder, vdd, common_mode, channel=CHANNEL, codes=None):
 
     # the subcircuit's phases past the last code hold it, after the record
     steps = codes + [codes[-1]] * (gen_lines.SEQUENCE - len(codes))
-    times = ends[1:] + [ends[-1] + index for index in range(1, gen_lines.SEQUENCE - len(codes) + 1)]
+    times = ends[:-1] + [ends[-1] + index for index in range(1, gen_lines.SEQUENCE - len(codes) + 1)]
     settings = [f"channel{index}={channel} coarse{index}={coarse} fine{index}={fine}"
                 for index, (coarse, fine) in enumerate(steps, 1)]
     instance = ("xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_sequenced\n"
