@@ -135,3 +135,30 @@ def test_model_frequencies_match_the_parameter_file(tmp_path):
 def test_code_outside_the_banks_stops_the_model_run(tmp_path):
     with pytest.raises(MeasurementError, match="dco_model failed"):
         model.model_frequencies(tmp_path, CASES / "model_params.txt", [(0, 65)], channel=17)
+
+
+# ----------------------------------------------------------------------------
+# Schedule of a stepped transient
+# ----------------------------------------------------------------------------
+
+def test_each_code_starts_where_the_phase_before_it_ends():
+    steps, times = model.schedule(32, model.sequence())
+    ends = model.phase_ends(32, len(model.sequence()))
+    assert steps == model.sequence()
+    assert times == ends[:-1]
+    assert times[0] == model.FIRST_PHASE_NS
+
+
+def test_short_schedule_holds_its_last_code_past_the_record():
+    codes = model.other_codes()
+    steps, times = model.schedule(63, codes)
+    ends = model.phase_ends(63, len(codes))
+    assert steps[:3] == codes and all(step == codes[-1] for step in steps[3:])
+    assert times[:2] == ends[:2]
+    assert all(time > ends[-1] for time in times[2:])
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+
+def test_schedule_longer_than_the_subcircuit_fails():
+    with pytest.raises(MeasurementError, match="holds"):
+        model.schedule(32, model.sequence() + [(15, 64)])

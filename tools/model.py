@@ -110,6 +110,19 @@ def phase_ends(channel, count):
 # Transistors
 # ----------------------------------------------------------------------------
 
+def schedule(channel, codes):
+    """Codes of the sequenced subcircuit's phases and the start of each phase
+    from the second on, in ns. Each code starts where the phase before it
+    ends, and phases past the last code hold it, after the record."""
+    ends = phase_ends(channel, len(codes))
+    spare = gen_lines.SEQUENCE - len(codes)
+    if spare < 0:
+        raise MeasurementError(f"{len(codes)} codes, the subcircuit holds {gen_lines.SEQUENCE}")
+    steps = list(codes) + [codes[-1]] * spare
+    times = ends[:-1] + [ends[-1] + index for index in range(1, spare + 1)]
+    return steps, times
+
+
 def transient(folder, vdd, common_mode, channel=CHANNEL, codes=None):
     """Tank frequency at the end of every phase of one channel's transient,
     and the swing at its middle code.
@@ -123,10 +136,7 @@ def transient(folder, vdd, common_mode, channel=CHANNEL, codes=None):
     codes = sequence() if codes is None else codes
     ends = phase_ends(channel, len(codes))
     periods = PERIODS if channel == CHANNEL else OTHER_PERIODS
-
-    # the subcircuit's phases past the last code hold it, after the record
-    steps = codes + [codes[-1]] * (gen_lines.SEQUENCE - len(codes))
-    times = ends[:-1] + [ends[-1] + index for index in range(1, gen_lines.SEQUENCE - len(codes) + 1)]
+    steps, times = schedule(channel, codes)
     settings = [f"channel{index}={channel} coarse{index}={coarse} fine{index}={fine}"
                 for index, (coarse, fine) in enumerate(steps, 1)]
     instance = ("xdut vdd 0 ibias en bufp bufn ckv tankp tankn dco_sequenced\n"
