@@ -626,8 +626,8 @@ The cal bench first fitted Leff and C0 to a transient that held the two
 anchors alone. From every unit off to every unit on is a step of about
 60 MHz, and the carrier then drifted by 60 kHz between the halves of the
 measuring window, over the 50 kHz that a settled phase allows. The cal bench
-now runs the model bench's own transient and stops it after the second
-anchor, so both benches fit the same two phases.
+now runs the model bench's own transient at channel 32, so both benches fit
+the same two phases.
 
 7.5 Settling of the coarse bank's record
 ----------------------------------------
@@ -690,3 +690,17 @@ from the half's generate and propagate bits and registered, so stage 3
 starts its selects from a register. With the flow's settings as before, the
 routed logic then met with 0.009 ns at the slow corner's setup (flow runs
 outside CI), and 0.008 ns with a 0.2 ns repair margin.
+
+7.10 Other channels in the model bench
+--------------------------------------
+
+Channels 63 and 0 first went on from the end of the stepped transient at
+channel 32. After a move the carrier still drifted by 120 to 180 kHz 25 and
+50 ns later, because the buffer's input bias follows the new swing through
+its coupling capacitors with a time constant near 20 ns, and at channels 63
+and 0 the dividers' pull made the two halves of an eight-period window, each
+half a ckv period, differ by up to 180 kHz. Each channel now has a stepped
+transient of its own, started at the common mode that the block runs
+predict, and at channels 63 and 0 each window holds 16 periods, so that each
+half is one whole ckv period. A first version of the new schedule started
+each code one phase late, which a test of the schedule now covers.

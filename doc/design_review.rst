@@ -368,11 +368,12 @@ recorded make target that fails on that circuit and passes after the fix.
        and the fitted model was compared at channel 32 alone.
      - serious (verification)
      - The cal bench fits Leff and C0 as the model bench does, from the same
-       stepped transient stopped after its second anchor. The transient
-       goes on to three codes at channel 0 and three at channel 63, and
-       ``model_agreement`` takes the worst of all 15 compared codes. The
-       channel bank enters the model at every code from large-signal runs
-       at three swings, interpolated to each channel's swing.
+       stepped transient at channel 32. The model bench also runs three
+       codes at channel 63 and three at channel 0, each channel in a
+       transient of its own from its own common mode (design note 7.10),
+       and ``model_agreement`` takes the worst of all 15 compared codes.
+       The channel bank enters the model at every code from large-signal
+       runs at three swings, interpolated to each channel's swing.
      - ``model_agreement`` (figures per channel in the model bench),
        ``cal_gain_error``, ``inl``
    * - X5
@@ -435,10 +436,11 @@ its noise and the mode change) belong to later work and are not built yet.
        highest at ss_cold_rclow (2.2752 GHz), a ratio of 1.104 where 1.109
        is needed.
      - serious
-     - The channel unit grows, and the pad re-centres the band on the
-       extracted tank (design note 7.6).
+     - The channel unit's MIMs grow from 3.57 to 3.75 um, and the pad's
+       width re-centres the band on the extracted tank (design note 7.8).
      - ``channel_low`` and ``channel_high`` rows, ``make crossed``,
-       recorded in doc/crossed.rst
+       recorded in doc/crossed.rst: 2.5297 GHz at ff_hot_rchigh and
+       2.2726 GHz at ss_cold_rclow
    * - Y3
      - The additions of the plan cost 225 to 230 CPU minutes against 200.
      - serious

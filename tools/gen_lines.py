@@ -95,24 +95,20 @@ def sequenced(channel, coarse, fine):
 
     out += ["", f"* Channel bits, then coarse and fine lines, {SEQUENCE} codes in turn with 50 ps edges"]
     for bit, name in enumerate(channel):
-        levels = [bit_value(f"channel{phase}", bit) for phase in phases]
-        points = [f"0 {levels[0]}"]
-        for phase in phases[1:]:
-            points.append(f"{{time{phase}}} {levels[phase - 2]} {{time{phase}+50p}} {levels[phase - 1]}")
-        out.append(f"v{name} {name}_drive vss pwl(")
-        out.append(wrap(points + [")"]))
-        out.append(f"r{name} {name}_drive {name} 1k")
+        out += phase_source(name, [bit_value(f"channel{phase}", bit) for phase in phases], phases)
     for lines, code in ((coarse, "coarse"), (fine, "fine")):
         for line, name in enumerate(lines):
-            levels = [f"{{{code}{phase} > {line} ? level : 0}}" for phase in phases]
-            points = [f"0 {levels[0]}"]
-            for phase in phases[1:]:
-                points.append(f"{{time{phase}}} {levels[phase - 2]} {{time{phase}+50p}} {levels[phase - 1]}")
-            out.append(f"v{name} {name}_drive vss pwl(")
-            out.append(wrap(points + [")"]))
-            out.append(f"r{name} {name}_drive {name} 1k")
+            out += phase_source(name, [f"{{{code}{phase} > {line} ? level : 0}}" for phase in phases], phases)
     out += ["", ".ends dco_sequenced", ""]
     return out
+
+
+def phase_source(name, levels, phases):
+    """A line driven through 1 kohm to each phase's level in turn."""
+    points = [f"0 {levels[0]}"]
+    for phase in phases[1:]:
+        points.append(f"{{time{phase}}} {levels[phase - 2]} {{time{phase}+50p}} {levels[phase - 1]}")
+    return [f"v{name} {name}_drive vss pwl(", wrap(points + [")"]), f"r{name} {name}_drive {name} 1k"]
 
 
 def bit_value(value, index):
