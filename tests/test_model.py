@@ -150,7 +150,7 @@ def test_each_code_starts_where_the_phase_before_it_ends():
 
 
 def test_short_schedule_holds_its_last_code_past_the_record():
-    codes = model.other_codes()
+    codes = [(1, 17), (9, 0), (15, 26)]
     steps, times = model.schedule(63, codes)
     ends = model.phase_ends(63, len(codes))
     assert steps[:3] == codes and all(step == codes[-1] for step in steps[3:])

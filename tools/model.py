@@ -2,14 +2,15 @@
 # ============================================================================
 # model.py : dco_model against one stepped oscillator transient
 # ============================================================================
-"""Largest model error against the transistors at channels 32, 63 and 0.
+"""Largest model error against the transistors at nine modulation codes.
 
 The block runs of model_params.py give the banks and each channel's fine
 unit. A whole-oscillator transient at channel 32 then steps the code lines
 through a low anchor (every unit off), nine modulation codes and a high
-anchor (every unit on), and one transient at each of channels 63 and 0
-steps through three of the nine codes. Leff and C0 are fitted to the two
-anchors, and dco_model runs in Icarus at every code but the anchors.
+anchor (every unit on). Leff and C0 are fitted to the two anchors, and
+dco_model runs in Icarus at the nine codes. One short transient at each of
+channels 63 and 0 holds the middle code, where the same fitted model is
+compared too, and printed apart.
 """
 
 import dataclasses
@@ -48,12 +49,12 @@ PERIODS = 8
 
 # At channels 63 and 0 the dividers pull the tank harder than at channel 32:
 # the two halves of an eight-period window, each half a ckv period, differed
-# by 180 kHz at channel 0. There each window holds 16 periods, so that each
-# half is one whole ckv period, and each later phase is 10 ns. Each channel
-# has a transient of its own, started at its own common mode, because after
-# a channel change the buffer's input bias follows the new swing with a
-# time constant near 20 ns: 25 ns after a move to channel 63 the carrier
-# still drifted by 120 kHz a ckv period.
+# by 180 kHz at channel 0. There the window holds 16 periods, so that each
+# half is one whole ckv period. Each of those channels has a transient of
+# its own, one phase long and started at its own common mode, because after
+# a code or channel step the buffer's input bias follows the new swing with
+# a time constant near 20 ns: 10 ns after a step of eight coarse units at
+# channel 63 the carrier still drifted by 120 kHz a ckv period.
 OTHER_PERIODS = 16
 OTHER_PHASE_NS = 10
 
@@ -91,9 +92,9 @@ def sequence():
 
 
 def other_codes():
-    """The first, middle and last of the nine codes, run at the other channels."""
+    """The middle of the nine codes, run at the other channels."""
     codes = modulation_codes()
-    return [codes[0], codes[len(codes) // 2], codes[-1]]
+    return [codes[len(codes) // 2]]
 
 
 def runs():
@@ -289,23 +290,22 @@ def main():
         parameters, path, carriers, swing = fitted(folder, vdd, corner, blocks)
         ratio = bank_ratio(sequence(), carriers)
 
-        # every code but the two anchors, channel by channel
-        compared, measured = [(CHANNEL, *code) for code in modulation_codes()], list(carriers[1:-1])
+        model = model_frequencies(folder, path, modulation_codes())
+        worst = worst_error(model, carriers[1:-1])
+
+        # the same fitted model at the middle code of the other channels
+        others = {}
         for channel, codes in runs()[1:]:
-            others, _ = transient(folder, vdd, parameters.common_mode[channel], channel, codes)
-            compared += [(channel, *code) for code in codes]
-            measured += list(others)
-        model = model_frequencies(folder, path, compared)
-        errors = np.abs(model - np.array(measured))
-        worst = worst_error(model, measured)
+            measured, _ = transient(folder, vdd, parameters.common_mode[channel], channel, codes)
+            others[channel] = worst_error(model_frequencies(folder, path, codes, channel), measured)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for channel, _ in runs():
-        mine = [error for code, error in zip(compared, errors) if code[0] == channel]
-        print(f"error_channel{channel}_khz = {max(mine) / 1e3:.6g}")
     print(f"error_khz = {worst / 1e3:.6g}")
+    for channel, error in others.items():
+        print(f"error_channel{channel}_khz = {error / 1e3:.6g}")
+    print(f"error_channels_khz = {max(others.values()) / 1e3:.6g}")
     print(f"swing_transistors_v = {swing['swing_v']:.6g}")
     print(f"swing_model_v = {parameters.swing[CHANNEL]:.6g}")
     print(f"cm_transistors_v = {swing['cm_v']:.6g}")
