@@ -310,9 +310,10 @@ of the core's DC currents against the tank's loss at that channel's
 frequency. Leff and C0 are then fitted to two anchors of one stepped
 transient at channel 32, with every unit off and every unit on. The model
 bench compares the fitted model with the oscillator at nine modulation
-codes between the anchors and at three codes at each of channels 63 and 0,
-in the same transient. The cal bench fits its parameters from the same
-transient, stopped after the second anchor.
+codes between the anchors, and at the middle code of channels 63 and 0 in
+short transients of their own. The cal bench fits its parameters from the
+same transient at channel 32. At channels 63 and 0 the model does not yet
+hold to 150 kHz, because C0 is fitted at channel 32's swing.
 
 9. Verification
 ===============

@@ -699,8 +699,17 @@ channel 32. After a move the carrier still drifted by 120 to 180 kHz 25 and
 50 ns later, because the buffer's input bias follows the new swing through
 its coupling capacitors with a time constant near 20 ns, and at channels 63
 and 0 the dividers' pull made the two halves of an eight-period window, each
-half a ckv period, differ by up to 180 kHz. Each channel now has a stepped
-transient of its own, started at the common mode that the block runs
-predict, and at channels 63 and 0 each window holds 16 periods, so that each
-half is one whole ckv period. A first version of the new schedule started
-each code one phase late, which a test of the schedule now covers.
+half a ckv period, differ by up to 180 kHz. Each of those channels then had
+a stepped transient of its own, started at the common mode that the block
+runs predict, with 16-period windows, so that each half is one whole ckv
+period. A step of eight coarse units still drifted by 120 kHz a ckv period
+10 ns later at ss_cold, so each now holds the middle code alone. A first
+version of the schedule started each code one phase late, which a test of
+the schedule now covers.
+
+At tt the model, fitted at channel 32, was 1.16 MHz off at channel 63 and
+3.91 MHz at channel 0 (three codes a channel, a CI run stopped before its
+end), against 55 kHz at channel 32. The fit takes up C0 at channel 32's
+swing, while the core's, the pad's and the off units' large-signal
+capacitance follows the swing, which grows with the carrier. The other
+channels are printed under a stretch row until C0 follows the swing.

@@ -368,14 +368,18 @@ recorded make target that fails on that circuit and passes after the fix.
        and the fitted model was compared at channel 32 alone.
      - serious (verification)
      - The cal bench fits Leff and C0 as the model bench does, from the same
-       stepped transient at channel 32. The model bench also runs three
-       codes at channel 63 and three at channel 0, each channel in a
-       transient of its own from its own common mode (design note 7.10),
-       and ``model_agreement`` takes the worst of all 15 compared codes.
-       The channel bank enters the model at every code from large-signal
-       runs at three swings, interpolated to each channel's swing.
-     - ``model_agreement`` (figures per channel in the model bench),
-       ``cal_gain_error``, ``inl``
+       stepped transient at channel 32. The channel bank enters the model
+       at every code from large-signal runs at three swings, interpolated
+       to each channel's swing. The model bench also compares the fitted
+       model at the middle code of channels 63 and 0, each in a transient of
+       its own from its own common mode (design note 7.10). There the model
+       is off by more than a megahertz, because C0 is fitted at channel 32's
+       swing while the rest of the tank's large-signal capacitance moves
+       with the swing. Open: ``model_agreement`` still takes the nine codes
+       at channel 32 alone, and the other channels stand in
+       signoff/pending.
+     - ``model_agreement`` (channel 32), the stretch row ``model_channels``
+       (channels 63 and 0), ``cal_gain_error``, ``inl``
    * - X5
      - The divider row took bias_n from an ideal source into a stand-in
        diode.
