@@ -187,23 +187,26 @@ by part of one set and part of the other.
 The table below gives every row of the sign-off configurations with its
 worst figure over the corners (and mismatch samples where the row has them),
 where it occurred and its margin to the limit. The row's text says whether
-the figure comes from the model, the schematic, the extracted fine array or
-the logic. A status of "met on the schematic" means that every block except
-the drawn fine array is simulated from its schematic with estimated wire
-loads. The figures come from the CI run of commit 57ceb65 (``bash .ci/run``
-in a clean clone), which ended SIGNOFF PASS for the oscillator and for the
-drawn fine array.
+the figure comes from the model, transistors or an extracted block, and the
+logic. A status of "met on the schematic" means that the blocks that are
+not drawn (tail mirror, pad, buffer and dividers) are simulated from their
+schematics with estimated wire loads, and the drawn ones from their
+extractions. The figures come from the CI run of commit 8156fbf
+(``bash .ci/run`` in a clean clone), which ended SIGNOFF PASS for every
+configuration.
 
 .. include:: datasheet_results.rst
 
-The routed logic's worst setup slack is 0.037 ns at the slow corner and
-1.482 ns at the fast one, and its worst hold slack 0.129 and 0.025 ns.
+The routed logic's worst setup slack is 0.009 ns at the slow corner and
+1.439 ns at the fast one, and its worst hold slack 0.149 and 0.051 ns.
 
-The two stretch rows are missed and gate nothing. Supply pushing (62 to
-91 MHz/V against 5 MHz/V) comes from the tank pad, whose gate sits on vdd.
+The three stretch rows are missed and gate nothing. Supply pushing (44 to
+71 MHz/V against 5 MHz/V) comes from the tank pad, whose gate sits on vdd.
 The full-code INL is set by the tank itself: the carrier follows 1/sqrt(C),
-which bows about 0.6 MHz from the end-point line over the 58 MHz range at
-channel 32, while the joins between the banks add about 30 kHz.
+which bows from the end-point line over the modulation range, while the
+joins between the banks add about 30 kHz. The model, fitted at channel 32,
+is 0.6 to 4.9 MHz off at the middle code of channels 63 and 0, because its
+C0 is fitted at one swing.
 
 6. Curves
 =========
@@ -235,7 +238,9 @@ start-up bench at ss_cold and the DNL bench at tt, and reads the model
 parameters and the tt calibration that ``make model-params`` records. The
 curves shown were drawn by doc/plots.py from the CI run of commit f438870:
 its start-up run at ss_cold, the drawn array's DNL run at tt and the cal
-bench's log at tt, with the model parameters in tests/cases.
+bench's log at tt, with the model parameters in tests/cases. That circuit
+had only the fine array drawn, and the curves were not drawn again for the
+drawn tank.
 
 7. Layout
 =========
