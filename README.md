@@ -158,7 +158,30 @@ make test       # the measurement scripts' tests, the model's known-tone test an
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The five configurations (`signoff/dco.toml` for the oscillator, and one for each drawn block) run side by side.
 
-COST_TEXT
+The CI run of commit 8156fbf took 74 minutes on 8 cores and 461.9 CPU minutes (the shell's count for everything that CI started), of which the OpenROAD flow took 37.4 (its own count), against budgets of 30 minutes and 200 CPU minutes, with nothing else running on the machine. Both budgets are missed, and the miss stands in `signoff/pending`. The drawn tank about doubled the cost of every whole-oscillator transient (a 22 ns record at ff_hot took 38 s with the schematic banks and core, and about 150 s with the four blocks extracted, beside other jobs), the new rows add start-up at the hardest code, bank records and the cal bench's own transient, and the five configurations run side by side, each on every core, so the longest benches share the machine. No record was shortened yet. The table below lists, for each bench of that run, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). The runs shared the cores, so a span is wall time and the sum exceeds the CPU count.
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| channel_bank | channel_step | 3 | 10.4 |
+| coarse_bank | coarse_step | 12 | 11.2 |
+| dco | cal | 3 | 41.8 |
+| dco | channel | 3 | 22.4 |
+| dco | dco | 3 | 59.1 |
+| dco | divider | 72 | 28.5 |
+| dco | fine_dnl | 36 | 27.1 |
+| dco | fine_step | 3 | 37.8 |
+| dco | flow | 1 | 19.6 |
+| dco | logic | 1 | 5.7 |
+| dco | model | 3 | 66.3 |
+| dco | pushing | 3 | 12.2 |
+| dco | span | 3 | 18.4 |
+| dco | startup | 3 | 35.4 |
+| dco | voltages | 6 | 11.1 |
+| dco | faults | 3 | 41.2 |
+| dco_core | core_startup | 3 | 33.2 |
+| fine_array | fine_dnl | 3 | 10.6 |
+| fine_array | faults | 1 | 0.1 |
+| all | | 165 | 491.9 |
 
 Five sweeps run outside CI, each recording what `signoff sim` printed in its own document under `doc/`, failures included (SWEEP_JOBS sets how many jobs run at a time, 2 by default):
 
