@@ -448,7 +448,9 @@ its noise and the mode change) belong to later work and are not built yet.
    * - Y3
      - The additions of the plan cost 225 to 230 CPU minutes against 200.
      - serious
-     - The model's three channels share one transient, the supply ramp is a
-       make target, the coarse bank's record is short, and every addition
-       is costed.
-     - CPU minutes per bench in the README, from the CI run
+     - The supply ramp is a make target and the coarse bank's record is
+       short. The model's other channels needed transients of their own
+       (design note 7.10).
+     - CPU minutes per bench in the README, from the CI run of commit
+       8156fbf: 74 minutes and 461.9 CPU minutes against 30 and 200, so the
+       budget is missed and stands in signoff/pending

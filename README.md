@@ -158,7 +158,7 @@ make test       # the measurement scripts' tests, the model's known-tone test an
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The five configurations (`signoff/dco.toml` for the oscillator, and one for each drawn block) run side by side.
 
-The CI run of commit 8156fbf took 74 minutes on 8 cores and 461.9 CPU minutes (the shell's count for everything that CI started), of which the OpenROAD flow took 37.4 (its own count), against budgets of 30 minutes and 200 CPU minutes, with nothing else running on the machine. Both budgets are missed, and the miss stands in `signoff/pending`. The drawn tank about doubled the cost of every whole-oscillator transient (a 22 ns record at ff_hot took 38 s with the schematic banks and core, and about 150 s with the four blocks extracted, beside other jobs), the new rows add start-up at the hardest code, bank records and the cal bench's own transient, and the five configurations run side by side, each on every core, so the longest benches share the machine. No record was shortened yet. The table below lists, for each bench of that run, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). The runs shared the cores, so a span is wall time and the sum exceeds the CPU count.
+The CI run of commit 8156fbf took 74 minutes on 8 cores and 461.9 CPU minutes (the shell's count for everything that CI started), of which the OpenROAD flow took 37.4 (its own count), against budgets of 30 minutes and 200 CPU minutes, with nothing else running on the machine. Both budgets are missed, and the miss stands in `signoff/pending`. The extracted tank made every whole-oscillator transient slower (the dco bench took 16.7 span-minutes in the CI run of commit 57ceb65 and 59.1 here, though this run's spans include time on shared cores), the new rows add start-up at the hardest code, bank records and the cal bench's own transient, and the five configurations run side by side, each on every core, so the longest benches share the machine. No record was shortened yet. The table below lists, for each bench of that run, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). The runs shared the cores, so a span is wall time and the sum exceeds the CPU count.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
