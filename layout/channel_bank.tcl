@@ -26,12 +26,6 @@ set out        build/gds/channel_bank.gds
 
 source layout/draw.tcl
 
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 proc via4 {x1 y1 x2 y2} {
     rect metal4 $x1 $y1 $x2 $y2
     rect via4   $x1 $y1 $x2 $y2
