@@ -30,8 +30,8 @@ empty (Na, counted twice), and computes each scale as
 
 which is exact for an LC tank because 1/f^2 is linear in C. The scale of
 every other channel is the quadratic through the three, so the banks join
-without a gap or an overlap at every channel, corner and supply. The
-calibration takes about 15 ms.
+without a gap or an overlap at every channel, after a calibration at the
+operating corner and supply. The calibration takes about 15 ms.
 
 The blocks are listed below.
 
@@ -112,7 +112,8 @@ Testbenches drive every digital input through 1 kohm with 50 ps edges.
      - DCO/8, CMOS from vss to vdd, 20 fF load
    * - cal_done, cal_error
      - output (logic)
-     - calibration finished; a result refused and the default scale kept
+     - calibration finished; a result refused and the default scales taken,
+       or a calibration aborted by en
    * - scale_low, scale_mid, scale_high
      - output (logic)
      - calibrated scales at channels 63, 32 and 0, unsigned Q6.6, for test
@@ -163,14 +164,26 @@ For channel codes 0, 32 and 63 in turn the logic overrides the channel and
 the banks, discards one 1 ms window, and counts ckv edges in four more: Na
 with both banks empty, Nb with the coarse bank full, Nc with the fine bank
 full, and Na again. A calibration takes about 15 ms, after which cal_done is
-asserted. The scales are kept across en cycles until the next calibration or
-a reset.
+asserted. The bank lines return to mod only once the calibration's override
+is released in the ckv domain, and until then the banks hold the state of the
+last calibration window. At the end of a calibration, refused or not, with
+ckv running, the release reaches the lines one reference period and at most
+12 ckv periods after cal_done rises (about 80 ns in the band). After an abort
+by en, or with ckv stopped, it waits for ckv to run and may take a few
+reference periods more.
 
-A result is refused, the default scale kept at every channel and cal_error
+The scales are kept across en cycles until the next calibration or a reset.
+The scale holds at the temperature of its calibration. The fine unit's
+capacitance follows temperature, and a scale calibrated at 27 C misses the
+specification's 2% gain error at -20 C and at 85 C, so a calibration is run
+again after the temperature moves.
+
+A result is refused, the default scale taken at every channel and cal_error
 asserted when ckv does not start within 2 ms of en, when it stops during a
 window, when Nb or Nc is less than 64 counts below Na, when the two Na differ
 by more than 8, or when a scale overflows or lies outside 12 to 40. Any low
-level of en aborts a calibration, which starts again at the next rise of en.
+level of en aborts a calibration with cal_done and cal_error asserted and the
+scales as they were, and only a new rise of cal_start starts another.
 
 The scale at any other channel is the quadratic through the three calibrated
 scales. A channel change is synchronised into the reference domain, where

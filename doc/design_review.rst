@@ -292,7 +292,7 @@ runs every case at the model parameters of tt, ss_cold and ff_hot.
        synchroniser and moves a scale by about 2% with no cal_error.
      - serious
      - Any low level of en clears the en synchroniser asynchronously and
-       restarts the calibration at the next rise of en.
+       aborts the calibration (X2).
      - ``logic_bench``: en glitch shorter than a ref period inside a window
    * - W5
      - A fine bank at a quarter of its strength wraps a 12-bit quotient to
@@ -454,3 +454,26 @@ its noise and the mode change) belong to later work and are not built yet.
      - CPU minutes per bench in the README, from the CI run of commit
        8156fbf: 74 minutes and 461.9 CPU minutes against 30 and 200, so the
        budget is missed and stands in signoff/pending
+
+7. Findings on the documents
+============================
+
+The finding below changed the documents alone, and the circuit and the logic
+stayed as they were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The datasheet restarted an aborted calibration at the next rise of
+       en, and the documents omitted the override's release after cal_done
+       and the scale's drift with temperature.
+     - medium
+     - Datasheet and README corrected.
+     - no testbench

@@ -1,6 +1,6 @@
 # centerstep-dco
 
-centerstep-dco is a self-calibrating LC digitally controlled oscillator for 2.30 to 2.50 GHz in SKY130, built for the phase path of a wideband polar transmitter (LTE 20 MHz). A complementary cross-coupled core drives a 2 nH tank. A six-bit binary channel bank sets the carrier, and two modulation banks move it: a coarse bank of 15 thermometer MIM units and a fine bank of 64 thermometer MOS-capacitor units. A scale word, the coarse step measured in fine steps, splits every modulation code between the two banks so that they join without a gap or an overlap. A start-up calibration measures the scale at channels 0, 32 and 63 by counting DCO/8 edges over 1 ms windows of the 26 MHz reference, and the scale of every other channel is interpolated from the three. A CML buffer, MIM-coupled to the tank, a CML divide-by-2 and a TSPC divide-by-4 give DCO/8 (ckv), which clocks the modulation mapper and the calibration's counter. The core, the channel bank, the coarse bank and the fine array are drawn in Magic, and every bench that holds them simulates their extracted layouts. The datasheet is `doc/datasheet.rst`.
+centerstep-dco is a self-calibrating LC digitally controlled oscillator for 2.30 to 2.50 GHz in SKY130, built for the phase path of a wideband polar transmitter (LTE 20 MHz). A complementary cross-coupled core drives a 2 nH tank. A six-bit binary channel bank sets the carrier, and two modulation banks move it: a coarse bank of 15 thermometer MIM units and a fine bank of 64 thermometer MOS-capacitor units. A scale word, the coarse step measured in fine steps, splits every modulation code between the two banks so that they join without a gap or an overlap. A start-up calibration measures the scale at channels 0, 32 and 63 by counting DCO/8 edges over 1 ms windows of the 26 MHz reference, and the scale of every other channel is interpolated from the three. The scale holds only at the temperature of its calibration, because the fine unit's capacitance follows temperature, so a calibration is run again after the temperature moves. A CML buffer, MIM-coupled to the tank, a CML divide-by-2 and a TSPC divide-by-4 give DCO/8 (ckv), which clocks the modulation mapper and the calibration's counter. The core, the channel bank, the coarse bank and the fine array are drawn in Magic, and every bench that holds them simulates their extracted layouts. The datasheet is `doc/datasheet.rst`.
 
 ```
   ibias  en
@@ -129,7 +129,7 @@ The logic's top, `rtl/dco_logic.sv`, holds the calibration (`rtl/cal_fsm.sv`) be
 | ch_user[5:0] | input | channel code from the user, asynchronous |
 | mod[9:0] | input | signed modulation code in fine steps about the channel centre, on ckv; a positive code raises the frequency |
 | ch[5:0] | output | channel code to the bank, ch_user except while calibrating |
-| ct[14:0], ft[63:0] | output | thermometer lines, eight ckv cycles after mod; they hold for up to three cycles while a new threshold set arrives |
+| ct[14:0], ft[63:0] | output | thermometer lines, eight ckv cycles after mod; they hold for up to three cycles while a new threshold set arrives. After a calibration they return to mod only once its override is released, one ref period and at most 12 ckv cycles after cal_done rises when the calibration ends with ckv running (longer after an abort), and until then they hold the last calibration window's state |
 | cal_done, cal_error | output | calibration finished, once the mapper holds the new threshold set; result refused and the default scales taken (a dead or stalled ckv, a count out of bounds), or calibration aborted by en |
 | scale_low, scale_mid, scale_high | output | calibrated scales at channels 63, 32 and 0, unsigned Q6.6 |
 
