@@ -168,7 +168,8 @@ asserted. The bank lines return to mod only once the calibration's override
 is released in the ckv domain, and until then the banks hold the state of the
 last calibration window. At the end of a calibration, refused or not, with
 ckv running, the release reaches the lines one reference period and at most
-12 ckv periods after cal_done rises (about 80 ns in the band). After an abort
+12 ckv periods after cal_done rises (about 80 ns in the band), as the logic's
+handshake and pipeline set it. After an abort
 by en, or with ckv stopped, it waits for ckv to run and may take a few
 reference periods more.
 

@@ -129,7 +129,7 @@ The logic's top, `rtl/dco_logic.sv`, holds the calibration (`rtl/cal_fsm.sv`) be
 | ch_user[5:0] | input | channel code from the user, asynchronous |
 | mod[9:0] | input | signed modulation code in fine steps about the channel centre, on ckv; a positive code raises the frequency |
 | ch[5:0] | output | channel code to the bank, ch_user except while calibrating |
-| ct[14:0], ft[63:0] | output | thermometer lines, eight ckv cycles after mod; they hold for up to three cycles while a new threshold set arrives. After a calibration they return to mod only once its override is released, one ref period and at most 12 ckv cycles after cal_done rises when the calibration ends with ckv running (longer after an abort), and until then they hold the last calibration window's state |
+| ct[14:0], ft[63:0] | output | thermometer lines, eight ckv cycles after mod; they hold for up to three cycles while a new threshold set arrives. After a calibration they return to mod only once its override is released, one ref period and at most 12 ckv cycles after cal_done rises when the calibration ends with ckv running, as the handshake and pipeline set it (longer after an abort), and until then they hold the last calibration window's state |
 | cal_done, cal_error | output | calibration finished, once the mapper holds the new threshold set; result refused and the default scales taken (a dead or stalled ckv, a count out of bounds), or calibration aborted by en |
 | scale_low, scale_mid, scale_high | output | calibrated scales at channels 63, 32 and 0, unsigned Q6.6 |
 
@@ -158,7 +158,7 @@ make test       # the measurement scripts' tests, the model's known-tone test an
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the tools and the PDK, and calls `make check` (`make test`, then `make signoff`). The five configurations (`signoff/dco.toml` for the oscillator, and one for each drawn block) run side by side.
 
-The CI run of commit 8156fbf took 74 minutes on 8 cores and 461.9 CPU minutes (the shell's count for everything that CI started), of which the OpenROAD flow took 37.4 (its own count), against budgets of 30 minutes and 200 CPU minutes, with nothing else running on the machine. Both budgets are missed, and the miss stands in `signoff/pending`. The extracted tank made every whole-oscillator transient slower (the dco bench took 16.7 span-minutes in the CI run of commit 57ceb65 and 59.1 here, though this run's spans include time on shared cores), the new rows add start-up at the hardest code, bank records and the cal bench's own transient, and the five configurations run side by side, each on every core, so the longest benches share the machine. No record was shortened yet. The table below lists, for each bench of that run, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). The runs shared the cores, so a span is wall time and the sum exceeds the CPU count.
+The CI run of commit 8156fbf took 74 minutes on 8 cores and 461.9 CPU minutes (the shell's count for everything that CI started), of which the OpenROAD flow took 37.4 (its own count), against budgets of 30 minutes and 200 CPU minutes, with nothing else running on the machine. The CI run of commit 2230a4c, which changed documents only, took 79 minutes and 505.7 CPU minutes, also with nothing else running. Both budgets are missed, and the miss stands in `signoff/pending`. The extracted tank made every whole-oscillator transient slower (the dco bench took 16.7 span-minutes in the CI run of commit 57ceb65 and 59.1 here, though this run's spans include time on shared cores), the new rows add start-up at the hardest code, bank records and the cal bench's own transient, and the five configurations run side by side, each on every core, so the longest benches share the machine. No record was shortened yet. The table below lists, for each bench of that run, the span from the first to the last file of each run, summed over its runs (`tools/bench_cost.py`). The runs shared the cores, so a span is wall time and the sum exceeds the CPU count.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
